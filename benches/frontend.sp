@@ -1,0 +1,181 @@
+* ==============================================================================
+* frontend.sp  Front-end levels, gain and reference recovery
+* ==============================================================================
+.option num_threads=1
+.option method=gear
+.param range=0
+.param hold_w=12.1
+
+* ------------------------------------------------------------------------------
+* Supplies and stimulus
+* ------------------------------------------------------------------------------
+vavdd   avdd    0  {vdd}
+vavss   avss    0  0
+vline   vline   0  {vdd}
+vbsup   bsup    0  {vdd}
+
+* probed rail through 5 Ohm, 20 mV step in cycle 3 for the gain
+vrail   rail    0  pwl(0 {vrail} 420n {vrail} 420.1n {vrail+0.02})
+rprobe  rail    vprobe  5
+
+* bias current from its own supply, so that AVDD current is the blocks' own
+ibias   bsup    ibias   10u
+
+* test current into SBUS in cycle 3 for the output resistance
+itest   sbus    0  pwl(0 0 460n 0 460.1n 100u 500n 100u 500.1n 0)
+
+* ------------------------------------------------------------------------------
+* Control lines, cycle 0 starts at 100 ns, edges 2 ns after the clock
+* ------------------------------------------------------------------------------
+vbusy   busy_in 0  pwl(0 0 102n 0 102.1n {vdd})
+vdis    dis_in  0  pwl(0 0 102n 0 102.1n {vdd} 202n {vdd} 202.1n 0 602n 0 602.1n {vdd})
+vsink   sink_in 0  pwl(0 0 202n 0 202.1n {vdd} 602n {vdd} 602.1n 0)
+vpre    pre_in  0  pwl(0 0 202n 0 202.1n {vdd} 302n {vdd} 302.1n 0)
+vrange  rng_in  0  {range*vdd}
+
+xrbusy  busy_in busy_a  busy_a_b  vline 0 receiver
+xrdis   dis_in  dis     dis_b     vline 0 receiver
+xrsink  sink_in sink_en sink_en_b vline 0 receiver
+xrpre   pre_in  pre     pre_b     vline 0 receiver
+xrrng   rng_in  range_r2 range_r2_b vline 0 receiver
+
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
+xatt    vprobe n1 range_r2 avss attenuator
+xbuf    n1 sbus vpre_n pre pre_b dis sink_en sink_en_b vbn avdd avss input_buffer
+xbias   ibias busy_a busy_a_b vbn vbp vpre_n vref vcm avdd avss bias
+
+* ------------------------------------------------------------------------------
+* SBUS load: refbus switch, 19 cells, wire
+* ------------------------------------------------------------------------------
+* Cells 0 to 2 reset in cycle 0 and track through cycle 3; cells 3 to 18 reset only.
+vref_g  refbus  0  pwl(0 0 102n 0 102.1n {vdd} 202n {vdd} 202.1n 0 602n 0 602.1n {vdd})
+vtrack  strobe_a 0 pwl(0 0 102n 0 102.1n {vdd} 202n {vdd} 202.1n 0 402n 0 402.1n {vdd} 500n {vdd} 500.1n 0)
+vreset  strobe_b 0 pwl(0 0 102n 0 102.1n {vdd} 202n {vdd} 202.1n 0)
+
+xmref   sbus refbus vref avss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+csbus   sbus avss 100f
+
+.subckt hold_cell bus gate avss w=12.1
+xsw  bus gate hold avss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch  hold avss sky130_fd_pr__cap_mim_m3_1 W={w} L={w} MF=1
+.ends
+
+xh0  sbus strobe_a avss hold_cell
+xh1  sbus strobe_a avss hold_cell
+xh2  sbus strobe_a avss hold_cell
+xh3  sbus strobe_b avss hold_cell
+xh4  sbus strobe_b avss hold_cell
+xh5  sbus strobe_b avss hold_cell
+xh6  sbus strobe_b avss hold_cell
+xh7  sbus strobe_b avss hold_cell
+xh8  sbus strobe_b avss hold_cell
+xh9  sbus strobe_b avss hold_cell
+xh10 sbus strobe_b avss hold_cell
+xh11 sbus strobe_b avss hold_cell
+xh12 sbus strobe_b avss hold_cell
+xh13 sbus strobe_b avss hold_cell
+xh14 sbus strobe_b avss hold_cell
+xh15 sbus strobe_b avss hold_cell
+xh16 sbus strobe_b avss hold_cell
+xh17 sbus strobe_b avss hold_cell
+xh18 sbus strobe_b avss hold_cell
+
+* ------------------------------------------------------------------------------
+* Re-sample test cell, preset to VREF - 85 mV, joined to SBUS at 702 ns
+* ------------------------------------------------------------------------------
+epreset preset  0  vref 0 1
+vstep   preset  preset_m  0.085
+vpre_g  preset_g 0 pwl(0 {vdd} 690n {vdd} 690.1n 0)
+vtst_g  test_g  0  pwl(0 0 702n 0 702.1n {vdd})
+xmpre   preset_m preset_g htest avss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtest  sbus test_g htest avss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchtest htest avss sky130_fd_pr__cap_mim_m3_1 W={hold_w} L={hold_w} MF=1
+
+.ic v(xh0.hold)=0.45 v(xh1.hold)=0.45 v(xh2.hold)=0.45 v(sbus)=0.45 v(n1)=0
+
+.tran 0.1n 820n 0 0.5n
+
+* ------------------------------------------------------------------------------
+* Measurements
+* ------------------------------------------------------------------------------
+.control
+save v(sbus) v(vref) v(vcm) v(vpre_n) v(vprobe) v(n1) i(vavdd) v(avdd)
+run
+meas tran vref_end   find v(vref)   at=398n
+meas tran vcm_end    find v(vcm)    at=398n
+meas tran vpre_end   find v(vpre_n) at=398n
+meas tran sbus_end   find v(sbus)   at=398n
+meas tran vdd_end    find v(avdd)   at=398n
+meas tran sbus_a     find v(sbus)   at=418n
+meas tran sbus_b     find v(sbus)   at=455n
+meas tran rail_a     find v(vprobe) at=418n
+meas tran rail_b     find v(vprobe) at=455n
+meas tran sbus_c     find v(sbus)   at=458n
+meas tran sbus_d     find v(sbus)   at=495n
+meas tran vref_pre   find v(vref)   at=700n
+meas tran vref_rec   find v(vref)   at=802n
+meas tran vref_max   max  v(vref)   from=100n to=500n
+meas tran vref_min   min  v(vref)   from=100n to=500n
+meas tran idd_busy   avg  i(vavdd)  from=340n to=398n
+meas tran idd_off    avg  i(vavdd)  from=40n  to=98n
+let quiet1 = 1000*(sbus_end - vref_end)
+let gain1  = (sbus_b - sbus_a)/(rail_b - rail_a)
+let rout   = (sbus_c - sbus_d)/1e-4
+let recov  = 1000*abs(vref_rec - vref_pre)
+let excur  = 1000*abs(vref_max - vref_end)
+if abs(vref_min - vref_end) > abs(vref_max - vref_end)
+  let excur = 1000*abs(vref_min - vref_end)
+end
+let ibusy  = -1e6*idd_busy
+let ioff   = -1e6*idd_off
+let head   = vdd_end - vpre_end
+set vref_v = $&vref_end
+set vcm_v  = $&vcm_end
+set vpre_v = $&vpre_end
+set quiet1 = $&quiet1
+set gain1  = $&gain1
+set rout   = $&rout
+set recov  = $&recov
+set excur  = $&excur
+set ibusy  = $&ibusy
+set ioff   = $&ioff
+set head   = $&head
+set wr_singlescale
+wrdata frontend_r1.txt v(sbus) v(vref) v(vpre_n) v(n1)
+
+alterparam range=1
+reset
+run
+meas tran vref_end   find v(vref)   at=398n
+meas tran sbus_end   find v(sbus)   at=398n
+meas tran sbus_a     find v(sbus)   at=418n
+meas tran sbus_b     find v(sbus)   at=455n
+meas tran rail_a     find v(vprobe) at=418n
+meas tran rail_b     find v(vprobe) at=455n
+let quiet2 = 1000*(sbus_end - vref_end)
+let gain2  = (sbus_b - sbus_a)/(rail_b - rail_a)
+let quiet1 = $quiet1
+let quiet  = abs(quiet2)
+if abs(quiet1) > abs(quiet2)
+  let quiet = abs(quiet1)
+end
+wrdata frontend_r2.txt v(sbus) v(vref) v(vpre_n) v(n1)
+
+echo "vref_v = $vref_v"
+echo "vcm_v = $vcm_v"
+echo "vpre_v = $vpre_v"
+echo "quiet_offset_r1_mv = $quiet1"
+echo "quiet_offset_r2_mv = $&quiet2"
+echo "quiet_offset_mv = $&quiet"
+echo "replica_headroom_v = $head"
+echo "gain_r1 = $gain1"
+echo "gain_r2 = $&gain2"
+echo "rout_ohm = $rout"
+echo "vref_recovery_mv = $recov"
+echo "vref_excursion_mv = $excur"
+echo "idd_busy_ua = $ibusy"
+echo "idd_off_ua = $ioff"
+.endc
+.end

@@ -1,0 +1,122 @@
+* ==============================================================================
+* ota.sp  CDS amplifier loop gain in both phases
+* ==============================================================================
+.include ../spice/sample_array.spice
+.option num_threads=1
+* ------------------------------------------------------------------------------
+* Output swing at unity inverting gain
+* ------------------------------------------------------------------------------
+vsw_cm   sw_cm   0     0.9
+vsw_in   sw_in   0     0.9
+rsw_in   sw_in   sw_n  100k
+rsw_fb   sw_n    sw_out 100k
+xswing   sw_cm sw_n sw_out vbn avdd 0 ota
+csw      sw_out  0     2p
+
+.control
+set num_threads=1
+.endc
+
+* ------------------------------------------------------------------------------
+* Supplies and bias stand-ins
+* ------------------------------------------------------------------------------
+vavdd    avdd    0     {vdd}
+ibn      avdd    vbn   10u
+xbn      vbn     vbn   0     0     sky130_fd_pr__nfet_01v8  W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibp      vbp     0     10u
+xbp      vbp     vbp   avdd  avdd  sky130_fd_pr__pfet_01v8  W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vvref    vref_s  0     0.45
+rvref    vref_s  vref  10k
+xcvref   vref    0     sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+vvcm     vcm_s   0     0.9
+rvcm     vcm_s   vcm   1k
+
+* ------------------------------------------------------------------------------
+* Array with cell 0 selected
+* ------------------------------------------------------------------------------
+* SBUS sits on VREF through the refbus switch, and cell 0 tracks it and drives COL.
+vsel     mux0    0     {vdd}
+vtrack   s0      0     {vdd}
+vrefbus  refbus  0     {vdd}
+rsbus    sbus_s  sbus  100
+vsbus    sbus_s  0     0.45
+xarray   sbus col vref refbus 0 vbp
++ s0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0
++ mux0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ avdd 0 sample_array
+
+* ------------------------------------------------------------------------------
+* CDS stage and OTA
+* ------------------------------------------------------------------------------
+vclamp   clamp   0     {vdd}
+vclampb  clamp_b 0     0
+xcds     col inn_c out clamp clamp_b avdd 0 cds_stage
+xota     vcm inn_o out vbn avdd 0 ota
+cadc     out     0     2p
+
+* Loop break at the OTA gate. The 1 TOhm resistor gives the floating INN a DC
+* level in the amplifying phase and has its pole below 1 Hz.
+lbreak   inn_c   inn_o 1e6
+cbreak   inn_o   inj   1
+vinj     inj     0     dc 0 ac 1
+rdc      inn_c   out   1e12
+
+* ------------------------------------------------------------------------------
+* Clamp resistance at VCM
+* ------------------------------------------------------------------------------
+xron     0 ron_a ron_b avdd 0 avdd 0 cds_stage
+vron_a   ron_a   0     0.9
+vron_b   ron_b   ron_m 0.89
+vron_m   ron_m   0     0
+
+.control
+set num_threads=1
+op
+let ron = 0.01/abs(i(vron_m))
+let iota = abs(i(vavdd))
+let vddv = v(avdd)
+set vdd_v = $&vddv
+echo "clamp_ron_ohm = $&ron"
+print v(out) v(col) v(xota.first) v(xota.tail)
+
+ac dec 40 10 10g
+let tg = -v(inn_c)/v(inn_o)
+let tgdb = db(tg)
+let tgph = cph(tg)*180/pi
+meas ac ugf_c when tgdb=0 fall=1
+meas ac ph_c find tgph at=ugf_c
+meas ac dc_db find tgdb at=10
+let pmc = 180 + ph_c
+let ugfc = ugf_c/1e6
+set pmc_v = $&pmc
+set ugfc_v = $&ugfc
+set dc_v = $&dc_db
+
+alter vclamp dc=0
+alter vclampb dc=$vdd_v
+ac dec 40 10 10g
+let tg = -v(inn_c)/v(inn_o)
+let tgdb = db(tg)
+let tgph = cph(tg)*180/pi
+meas ac ugf_a when tgdb=0 fall=1
+meas ac ph_a find tgph at=ugf_a
+let pma = 180 + ph_a
+let ugfa = ugf_a/1e6
+let pm = $pmc_v
+if pma < pm
+  let pm = pma
+end
+echo "pm_clamped_deg = $pmc_v"
+echo "pm_amplify_deg = $&pma"
+echo "phase_margin_deg = $&pm"
+echo "ugf_clamped_mhz = $ugfc_v"
+echo "ugf_amplify_mhz = $&ugfa"
+echo "dc_gain_db = $dc_v"
+
+dc vsw_in 0.58 1.22 0.01
+let swing_err = abs(v(sw_out) - (1.8 - v(sw_in)))
+let swing_mv = 1e3*max(swing_err)
+echo "swing_err_mv = $&swing_mv"
+.endc
+.end
