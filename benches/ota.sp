@@ -116,7 +116,7 @@ echo "dc_gain_db = $dc_v"
 
 dc vsw_in 0.58 1.22 0.01
 let swing_err = abs(v(sw_out) - (1.8 - v(sw_in)))
-let swing_mv = 1e3*max(swing_err)
+let swing_mv = 1e3*vecmax(swing_err)
 echo "swing_err_mv = $&swing_mv"
 .endc
 .end
