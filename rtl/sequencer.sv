@@ -163,14 +163,15 @@ module sequencer (
     // SAMPLE on the falling clock
     // ---------------------------------------------------------------------
 
-    // SAMPLE rises in the middle of the settle phase and falls half a cycle
-    // before the clamp closes, so the ADC holds OUT well clear of the clamp
-    // edge. Its falling edge is the ADC sampling instant.
+    // SAMPLE is high for 200 ns, from the middle of the re-sample phase to the
+    // middle of the last one, so it falls half a cycle before the clamp closes.
+    // Its falling edge is the ADC sampling instant.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             sample <= 1'b0;
         else
-            sample <= busy && (cycle >= CYCLE_READ) && (phase == PHASE_SETTLE);
+            sample <= busy && (cycle >= CYCLE_READ) &&
+                      (phase == PHASE_RESAMPLE || phase == PHASE_SETTLE);
     end
 
 endmodule

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+# =============================================================================
+# capture.py  Ring capture through the whole macro, reconstructed
+# =============================================================================
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bucket_scope import blocks, macro, spice                       # noqa: E402
+from bucket_scope import reconstruction as recon                    # noqa: E402
+from bucket_scope.waves import WaveError                            # noqa: E402
+
+FIRST_PEAK_V = {0: 0.200, 1: 0.450}
+LEAD_NS      = 1.5      # ring start ahead of the first hold edge
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--range", type=int, choices=(1, 2), default=1)
+    args = parser.parse_args()
+    range_select = args.range - 1
+    setup = spice.Setup()
+
+    # Block runs at this corner
+    tau_ns = blocks.tracking(setup, range_select)
+    chain = blocks.chain(setup, range_select)
+    curve = recon.fit_cubic(chain["levels_v"], chain["out_v"])
+    middle = slice(1, 4)
+    hold_gain = float(np.polyfit(chain["levels_v"][middle], chain["hold_v"][middle], 1)[0])
+
+    # Quiet whole-macro run
+    quiet = macro.measure(macro.simulate(setup, macro.quiet(), range_select, "quiet"),
+                          setup.vdd, setup.dvdd)
+    reset_dev_v = (quiet["vref_v"] - quiet["sbus_quiet_v"]) / hold_gain
+
+    # Ring whole-macro run
+    amplitude = recon.ring_amplitude(FIRST_PEAK_V[range_select])
+    t0_ns = quiet["hold_ns"][0] - LEAD_NS
+    stimulus = recon.ring(amplitude, t0_ns)
+    (t_peak, v_peak), (t_trough, v_trough) = recon.ring_extremes(amplitude, t0_ns)
+    ringing = macro.measure(macro.simulate(setup, macro.ring(amplitude, t0_ns), range_select, "ring"),
+                            setup.vdd, setup.dvdd)
+
+    # Reconstruction with the same figures
+    figures = recon.Figures(curve=curve, quiet_out_v=quiet["out_v"], hold_ns=quiet["hold_ns"],
+                            open_ns=quiet["open_ns"], tau_ns=[tau_ns] * recon.CHANNELS,
+                            reset_dev_v=reset_dev_v, span_v=2.4 * blocks.full_scale_v(range_select),
+                            source="schematic", corner=setup.corner, range=args.range).check()
+    samples = recon.reconstruct(figures, ringing["out_v"])
+    error_mv = recon.rms_error_mv(samples, stimulus)
+
+    (setup.folder / "figures.json").write_text(figures.to_json())
+    (setup.folder / "record.txt").write_text(
+        "".join(f"{k} {v:.6f}\n" for k, v in enumerate(ringing["out_v"])))
+    table = ["channel  hold_ns   stimulus_mv  reconstructed_mv  error_mv"]
+    for k, (t, value) in enumerate(samples):
+        expected = stimulus(t)
+        table.append(f"{k:7d}  {t:8.3f}  {1e3 * expected:11.2f}  {1e3 * value:16.2f}  "
+                     f"{1e3 * (value - expected):8.2f}")
+    (setup.folder / "samples.txt").write_text("\n".join(table) + "\n")
+
+    # Figures
+    figure("error_mv", error_mv)
+    figure("avdd_average_ma", 1e3 * ringing["avdd_average_a"])
+    figure("avdd_peak_ma", 1e3 * ringing["avdd_peak_a"])
+    figure("quiet_sbus_offset_mv", 1e3 * (quiet["sbus_quiet_v"] - quiet["vref_v"]))
+    figure("vref_v", quiet["vref_v"])
+    figure("vref_excursion_mv", 1e3 * quiet["vref_excursion_v"])
+    figure("cell_reset_offset_mv", 1e3 * (quiet["cell_reset_v"] - quiet["vref_v"]))
+    figure("tau_track_ps", 1e3 * tau_ns)
+    figure("hold_gain", hold_gain)
+    for n, c in enumerate(curve):
+        figure(f"curve_c{n}", c)
+    figure("first_peak_mv", 1e3 * v_peak)
+    figure("first_trough_mv", 1e3 * v_trough)
+    figure("first_peak_channel", min(range(recon.CHANNELS), key=lambda k: abs(quiet["hold_ns"][k] - t_peak)))
+    figure("first_trough_channel", min(range(recon.CHANNELS), key=lambda k: abs(quiet["hold_ns"][k] - t_trough)))
+    figure("window_ns", 16 * (quiet["hold_ns"][-1] - quiet["hold_ns"][0]) / 15)
+    for k, (t, value) in enumerate(samples):
+        figure(f"hold_{k:02d}_ns", t)
+        figure(f"stimulus_{k:02d}_mv", 1e3 * stimulus(t))
+        figure(f"sample_{k:02d}_mv", 1e3 * value)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, WaveError, recon.RecordError) as error:
+        print(f"capture failed: {error}", file=sys.stderr)
+        sys.exit(1)

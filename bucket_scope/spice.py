@@ -1,0 +1,97 @@
+# =============================================================================
+# spice.py  ngspice runs for the command benches
+# =============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .waves import WaveError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# Lines of an ngspice log that void a run
+FATAL = re.compile(
+    r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
+    r"could not find a valid modelname|unknown subckt|no such vector|"
+    r"can't find|singular matrix",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Set-up
+# -----------------------------------------------------------------------------
+
+class Setup:
+    """Corner files that signoff hands to a command bench."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.corner = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.dvdd = float(environ["SIGNOFF_DVDD"])
+            self.vrail = float(environ["SIGNOFF_VRAIL"])
+        except (KeyError, ValueError) as error:
+            raise SimulationError(f"signoff set-up incomplete: {error}") from error
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def includes(self):
+        return (f".include {self.header}\n"
+                f".include {self.netlist}\n")
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def run(folder, name, deck, vectors):
+    """Write and run one deck; return its wrdata vectors as arrays."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    data = folder / f"{name}.txt"
+    if data.exists():
+        data.unlink()
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                stdout=out, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    fatal = FATAL.search(text)
+    if result.returncode != 0 or fatal:
+        where = fatal.group(0).strip() if fatal else f"exit {result.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({where}), see {log}")
+    try:
+        return read_wrdata(data, vectors)
+    except WaveError as error:
+        raise SimulationError(f"{name}: {error}") from error
+
+
+def wrdata_lines(name, vectors, extra=""):
+    """Control lines that save the vectors and write them for run()."""
+    listed = " ".join(vectors)
+    return (f"save {listed}\n"
+            f"{extra}"
+            f"wrdata {name}.txt {listed}\n")
