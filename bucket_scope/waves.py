@@ -82,3 +82,22 @@ def peak(time, wave, start, stop):
     if not np.any(inside):
         raise WaveError(f"no points in {start}..{stop}")
     return float(np.max(wave[inside]))
+
+
+def span_pct(values):
+    """(max - min) / mean over the channels, in percent."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise WaveError("need two or more finite values")
+    mean = float(values.mean())
+    if mean == 0:
+        raise WaveError("mean is zero")
+    return 100.0 * float(values.max() - values.min()) / abs(mean)
+
+
+def droop_mv(held_v, gain):
+    """Change of a held value between two instants, referred through gain, in mV."""
+    start, end = held_v
+    if not gain > 0 or not np.isfinite(start) or not np.isfinite(end):
+        raise WaveError("droop needs finite levels and a positive gain")
+    return 1e3 * abs(end - start) / gain

@@ -112,15 +112,23 @@ C {devices/lab_pin.sym} 1720 -80 2 0 {name=l40 lab=AVDD}
 C {devices/lab_pin.sym} 1720 -110 2 0 {name=l41 lab=SENSE_M}
 C {devices/lab_pin.sym} 1720 -50 2 0 {name=l42 lab=SENSE}
 T {arm switch} 1640 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 140 0 0 {name=MS3 L=20 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1700 140 0 0 {name=MS3 L=10 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 140 0 0 {name=l43 lab=AVDD}
 C {devices/lab_pin.sym} 1720 140 2 0 {name=l44 lab=AVSS}
 C {devices/lab_pin.sym} 1720 110 2 0 {name=l45 lab=SENSE}
-C {devices/lab_pin.sym} 1720 170 2 0 {name=l46 lab=AVSS}
-T {long pull-down, a few uA below MS1} 1640 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1720 170 2 0 {name=l46 lab=SENSE_S}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 240 0 0 {name=MS8 L=10 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 240 0 0 {name=l900 lab=AVDD}
+C {devices/lab_pin.sym} 1720 240 2 0 {name=l901 lab=AVSS}
+C {devices/lab_pin.sym} 1720 210 2 0 {name=l902 lab=SENSE_S}
+C {devices/lab_pin.sym} 1720 270 2 0 {name=l903 lab=AVSS}
+T {long pull-down, a few uA below MS1, two L=10 in series because the ss model has no solution at L=20} 1640 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 -300 0 0 {name=MS4 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,0 +1,39 @@
+# Strobe window at ss_cold
+
+## 1. Design
+
+The strobe window must lie between 6.4 and 9.6 ns (8 ns within 20%) at every
+corner. It is set by the delay of the current-starved stages of the delay line,
+whose currents are mirrored from the 10 uA IBIAS through VBN and VBP and the
+line's own mirrors VBN_L and VBP_L.
+
+## 2. Failure
+
+With the real bias, receivers and sampler array, the window is 10.39 ns at
+ss_cold, which is 0.79 ns above the limit. At ff_hot it is 9.41 ns, which
+leaves 0.19 ns of margin. The tt corner is the fastest, so the window grows
+towards both extremes.
+
+The window and the stage currents are given in the following table. The
+currents were measured on replicas of the stage current sources (W=4.5 L=1
+pfet, W=1.15 L=1 nfet) biased from VBP_L and VBN_L with the drain at VDD/2.
+
+| Corner  | window_ns | interval_ps | VBP_L (V) | VBN_L (V) | pfet source | nfet sink |
+|---------|-----------|-------------|-----------|-----------|-------------|-----------|
+| tt      | 8.09      | 505         | 0.526     | 0.862     | 12.3 uA     | 10.2 uA   |
+| ss_cold | 10.39     | 649         | 0.280     | 0.883     | 12.1 uA     | 8.9 uA    |
+| ff_hot  | 9.41      | 588         | 0.790     | 0.840     | 12.4 uA     | 11.3 uA   |
+
+The stage currents move by at most 12%, while the interval moves by 28% at
+ss_cold and by 16% at ff_hot. Most of the spread therefore comes from the stages
+themselves and not from the bias. Raising IBIAS to 11 uA only brings the ss_cold
+window to 9.72 ns.
+
+## 3. Fix
+
+The row needs a change to the delay line or its bias. A bias current that
+tracks the stage delay across process and temperature, or stage sizing with
+more headroom for the starved sources at 1.62 V, would center the window. No
+circuit was changed for this note, and the 11 uA result was a sensitivity run
+only. The ss_cold figure can be measured by the testbench only after the
+sense pull-down is fixed (see `delay-line-sense-ss-model.md`).
