@@ -14,6 +14,8 @@ CHANNELS  = 16
 
 
 def full_scale_v(range_select):
+    if range_select not in (0, 1):
+        raise ValueError(f"range select {range_select!r} is neither 0 nor 1")
     return 0.25 * (range_select + 1)
 
 
@@ -23,6 +25,9 @@ def full_scale_v(range_select):
 
 def pwl(events, high="{dvdd}"):
     """PWL text for a logic line from (t_ns, level) events, level at t=0 first."""
+    times = [t for t, _ in events]
+    if any(later < earlier + EDGE_NS for earlier, later in zip(times, times[1:])):
+        raise ValueError("events must rise in time, one edge apart at least")
     start = events[0][1]
     points = [f"0 {high if start else 0}"]
     level = start

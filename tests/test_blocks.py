@@ -77,13 +77,11 @@ def test_pwl_without_events():
 
 # ngspice only warns on PWL time points that do not rise, then runs the
 # garbled line (out of order, the line below never goes high).
-@pytest.mark.xfail(strict=True, reason="pwl() accepts events out of time order")
 def test_pwl_events_out_of_order():
     with pytest.raises(ValueError):
         pwl([(0, 0), (10, 1), (5, 0)])
 
 
-@pytest.mark.xfail(strict=True, reason="pwl() accepts events closer than its 80 ps edge")
 def test_pwl_events_inside_an_edge():
     with pytest.raises(ValueError):
         pwl([(0, 0), (10, 1), (10.05, 0)])
@@ -98,7 +96,6 @@ def test_full_scale(range_select, scale_v):
     assert full_scale_v(range_select) == pytest.approx(scale_v, abs=1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="full_scale_v() returns 0.75 V for a third range")
 def test_full_scale_unknown_range():
     with pytest.raises(ValueError):
         full_scale_v(2)

@@ -38,8 +38,8 @@ length where it fails.
 
 ## 3. Fix
 
-XMS3 in `xschem/delay_line.sch` should be split into two W=0.42 L=10 devices in
-series, both with the gate at AVDD. The stack keeps the pull-down current
+XMS3 in the delay line schematic is split into two W=0.42 L=10 devices in
+series (XMS3 and XMS8), both with the gate at AVDD. The stack keeps the pull-down current
 within 1.3% of the single device at every corner, as the following table shows
 (saturation, Vds = VDD).
 
