@@ -1,0 +1,267 @@
+=====================================
+bucket-scope design review record
+=====================================
+
+1. Scope
+========
+
+The architecture of bucket-scope was reviewed twice before design work by
+reviewers who had no part in it, and the first transistor-level cut was then
+reviewed against its own waveforms. Each finding below gives the failing case,
+its severity, the fix or the reason for none, and the run or test that covers
+it. Figures quoted here come from the schematic netlists of the first cut at
+the corner named, as printed by the bench named.
+
+2. First review of the architecture
+===================================
+
+The findings of the first review are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - Cells 0 to 2 opened at FIRE and tracked only 0.5, 1.0 and 1.5 ns, and
+       cells 13 to 15 had fewer neighbours opening. At ss_cold with a 300 ps
+       tracking constant, cell 0 keeps 81 % of a step, an 18.6 % gain spread.
+     - Three lead-in taps, so that every cell tracks from tap k-3 to tap k,
+       and three trailing dummy cells on SBUS.
+     - strobe bench, track_K_ns for every cell (1.36 to 1.42 ns at tt, 1.73 to
+       1.81 ns at ss_cold); mismatch bench, gain_spread_pct; capture bench,
+       hold_KK_ns.
+   * - R2
+     - serious
+     - In cycle 0 the cells were reset through refbus with the 1 mA sink on,
+       which pulled the 10 to 20 kOhm VREF node towards 0 V and reset every
+       hold capacitor there.
+     - SINK_EN separate from ARM, the sink never on while refbus is on, and the
+       sequence rewritten.
+     - capture bench, vref_excursion_mv, quiet_sbus_offset_mv and
+       cell_reset_offset_mv. The sink fault is gone, but the first cut shows
+       the same symptom for another cause (finding F2 below).
+   * - R3
+     - serious
+     - A precharge level two Vgs above VREF needed 1.92 V at ss_cold, 1.62 V,
+       -20 C, so the replica starved and VREF fell to about 0.2 V.
+     - N1 is precharged one Vgs above VREF, from the replica's diode node.
+     - frontend bench, replica_headroom_v (make corners).
+   * - R4
+     - serious
+     - A diode charging N1 alone ends its pulse in weak inversion, 0.1 V high,
+       and the quiet OUT left the ADC range.
+     - Precharge from the replica's diode node, quiet SBUS within 25 mV of
+       VREF, CDS gain 3.
+     - capture and capture_r2 benches, quiet_sbus_offset_mv at every corner.
+   * - R5
+     - serious
+     - The follower's threshold-dependent gate charge is not seen by the
+       re-sample (0.54 mV rms on 0.2 pF), and a floating COL at capture moved
+       the hold node by about 70 mV.
+     - COL held from cycle 0 by its source and the park follower, C_hold
+       0.3 pF and the follower sized for under 0.25 mV rms.
+     - mismatch bench, offset_after_cds_mv and offset_before_cds_mv; droop
+       bench, last_cell_mv.
+   * - R6
+     - moderate
+     - ARM gated the re-sample too, so no cell was re-sampled during readout.
+     - S_k = (tap k-3 and not tap k and ARM) or RESAMPLE_k.
+     - mismatch bench, gain_KK of the +200 mV step run for every channel.
+   * - R7
+     - moderate
+     - An NMOS clamp is off at ss_cold and a small PMOS clamp near 5 kOhm left
+       about 20 degrees of phase margin.
+     - Transmission-gate clamp under 1 kOhm at ss_cold, and an ota bench with
+       the clamp, COL and the 2 pF load.
+     - ota bench, phase_margin_deg at every corner.
+   * - R8
+     - moderate
+     - Four to six chained whole-macro runs of 3 to 6 minutes each overran a
+       command bench's time limit.
+     - Separate capture and capture_r2 benches, block runs of 50 ns or less,
+       and the time of one whole-macro run measured.
+     - CPU time of one whole-macro run in the README.
+
+3. Second review of the architecture
+====================================
+
+The second review and a reading of the changed plan gave the findings in the
+following table. Parts that are not built yet are named in the last column and
+stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R9
+     - serious
+     - Offset after CDS, gain spread and droop are bound on extracted layout,
+       and 0.4 fF of extra coupling from a neighbour's strobe moves a hold node
+       by 2.4 mV, 7 mV at the rail, which CDS cannot remove.
+     - The drawn array replaces the schematic cell in the models
+       configuration, with every hold node shielded from other strobes.
+     - Not built yet: the array layout is listed in signoff/pending.
+   * - R10
+     - serious
+     - SAMPLE fell on the clock edge that closes the clamp, while the closing
+       clamp moves OUT by tens of millivolts within a nanosecond.
+     - SAMPLE clocked on the falling edge, high for 200 ns, ending half a cycle
+       before the clamp closes. Every bench reads OUT at the SAMPLE fall.
+     - capture bench (OUT read at each SAMPLE fall); the sequencer's own bench
+       is not built yet.
+   * - R11
+     - serious
+     - The shared residuals of model and reconstruction were budgeted at
+       6.1 mV rms against the 3 mV model agreement limit.
+     - Residuals budgeted to 2.1 mV, with a cubic transfer curve.
+     - Reconstruction uses the cubic from the chain run (capture bench,
+       curve_c0 to curve_c3); model agreement is not built yet.
+   * - R12
+     - serious
+     - A 200 mV ring that starts from a quiet rail peaked at 116 mV, so full
+       scale was never applied.
+     - The ring is defined by its first peak, 200 mV on range 1 and 450 mV on
+       range 2, 100 MHz, 10 ns decay.
+     - capture and capture_r2 benches, first_peak_mv and first_trough_mv;
+       tests of ring_amplitude.
+   * - R13
+     - serious
+     - The droop bench compared cell 15 unselected with cell 15 selected,
+       which differ by about 2 mV on the hold node with no leakage at all.
+     - Both instants unselected, referred through that range's gain, worse
+       range printed.
+     - droop bench, droop_r1_mv, droop_r2_mv and last_cell_mv.
+   * - R14
+     - serious
+     - The opening instant and reset level were left out of the single-pole
+       equation, 1.3 mV rms at ss_cold.
+     - Each cell's opening instant and reset level are in the equation.
+     - Reconstruction tests (reset level in the filter); capture bench,
+       tau_track_ps.
+   * - R15
+     - serious
+     - Hold instants from a delay-line block run miss the 100 ps of the
+       sequencer, bridge and receiver path in the whole macro.
+     - Hold instants measured in the quiet whole-macro run.
+     - capture bench, hold_KK_ns.
+   * - R16
+     - serious
+     - The delay line's window grows with AVDD at a fixed current, 9.54 ns at
+       ff_hot.
+     - Window designed to 12 % with the AVDD dependence removed.
+     - strobe bench, window_ns. Still open: 10.39 ns at ss_cold (finding F3).
+   * - R17
+     - moderate
+     - A 6.4 ns window ends before the ring's first trough.
+     - t0 is the first hold edge minus 1.5 ns.
+     - capture bench, first_peak_channel and first_trough_channel.
+   * - R18
+     - moderate
+     - Range 2 allows 33 pA of hold leakage where 40 pA was budgeted.
+     - Cell leakage budget 30 pA at ff_hot, droop run on both ranges.
+     - droop bench at ff_hot, both ranges.
+   * - R19
+     - moderate
+     - The readout gain was never measured per corner.
+     - A chain run at each corner captures five rail levels and reads them
+       through the CDS stage with the real read timing.
+     - capture bench, curve_c0 to curve_c3.
+   * - R20
+     - moderate
+     - The array's own configuration needs the front end to refer droop to
+       the rail.
+     - Its deck includes the front end's netlists as plain files.
+     - Not built yet: the array configuration is listed in signoff/pending.
+   * - R21
+     - moderate
+     - A fixed 2 pF load hides the kick of the ADC's capacitor, still holding
+       the previous channel, when it is switched onto OUT.
+     - The capture benches model the ADC as 2 pF behind a transmission gate
+       driven by SAMPLE; the ota bench keeps the fixed 2 pF.
+     - capture bench (whole-macro fixture).
+
+4. Review of the first cut
+==========================
+
+The first transistor-level cut was read against its own waveforms and the
+sign-off runs at tt, ss_cold and ff_hot. The findings are given in the
+following table, and each has a note of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - Every run at ss that left the delay line disarmed failed its operating
+       point. The W=0.42 L=20 sense pull-down has no solution in the kit's
+       continuous ss model when it is in triode.
+     - The pull-down is two W=0.42 L=10 devices in series, within 1.3 % of the
+       old current at every corner.
+     - capture, capture_r2 and strobe benches now run at ss_cold.
+   * - F2
+     - serious
+     - The bias starts with BUSY_A in cycle 0, and VREF, loaded by 19 hold
+       capacitors through refbus, is only 0.23 V at the end of cycle 0. Every
+       cell is reset 212 mV below the final VREF at tt and 387 mV below at
+       ss_cold.
+     - Open. The bias must settle before the cells are reset and before the
+       precharge ends.
+     - capture bench, cell_reset_offset_mv and vref_excursion_mv; listed in
+       signoff/pending.
+   * - F3
+     - serious
+     - The strobe window is 10.39 ns at ss_cold, over the 9.6 ns limit, with
+       0.19 ns of margin left at ff_hot.
+     - Open. The delay line needs a bias or sizing that keeps the interval
+       constant over process and supply.
+     - strobe bench, window_ns; listed in signoff/pending.
+   * - F4
+     - moderate
+     - The strobe bench biased the delay line from stand-ins whose switches
+       never closed, and loaded it with a W=3 switch where the cell has W=5.
+     - The bench uses the bias cell, the receivers and the sample array.
+     - strobe bench.
+   * - F5
+     - moderate
+     - A whole-macro transient took 4 minutes 46 seconds on one thread at tt,
+       over the 3-minute budget.
+     - Trapezoidal integration, the KLU solver, device bypass and a 5 ns
+       maximum step. Hold instants then differ by up to 48 ps from a run at
+       a relative tolerance of 1e-4, which the model agreement row will
+       need to revisit.
+     - README, CPU time of one whole-macro run.
+   * - F6
+     - serious
+     - Offset after CDS is 7.1 to 19.5 mV over 8 mismatch samples against
+       5 mV, and the gain spread 1.28 to 2.43 % against 1.5 %. Without
+       mismatch, channels 0, 14 and 15 sit 8 to 9 mV away from the others,
+       held on the capacitor at capture.
+     - Open. The first and last hold edges disturb SBUS differently from the
+       middle of the line.
+     - mismatch bench, offset_after_cds_mv, offset_before_cds_mv and
+       gain_spread_pct; listed in signoff/pending.
+   * - F7
+     - moderate
+     - The quiet SBUS level is 161 mV below VREF on range 2 at ss_cold and
+       52 mV above it on range 1 at ff_hot, against 25 mV.
+     - Open. The precharge must charge N1 with Cr2 within the pulse, and the
+       replica must copy the follower's drain voltage and current density.
+     - capture and capture_r2 benches, quiet_sbus_offset_mv; listed in
+       signoff/pending.

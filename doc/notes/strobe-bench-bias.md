@@ -17,7 +17,7 @@ were loaded by a W=3 switch and 10 fF in place of the sample cell, and the
 control lines were 100 ps steps at the {vdd} level. At ss_cold the operating
 point failed with every node at nan. The floating bias was not the cause of
 that failure, which remains with the real bias and comes from the sense
-pull-down of the delay line (see `delay-line-sense-ss-model.md`).
+pull-down of the delay line (see the note "Delay line sense pull-down at the ss corner").
 
 ## 3. Fix
 
@@ -48,10 +48,9 @@ The sequence of the run is given in the following table.
 ## 4. Results
 
 The figures at tt and ff_hot were measured on the schematic netlists with
-`signoff sim`. At ss_cold the run stops at 38.58 ns, 1.6 ns after ARM falls (see
-`delay-line-sense-ss-model.md`). The ss_cold column was measured with the sense
-pull-down split into two W=0.42 L=10 devices, and the window figures are the
-same with the unchanged netlist held armed.
+`signoff sim`. The ss_cold column was measured with the sense pull-down split
+into two W=0.42 L=10 devices, as the delay line now has it (see the note "Delay
+line sense pull-down at the ss corner").
 
 | Figure                  | tt     | ss_cold | ff_hot | Unit |
 |-------------------------|--------|---------|--------|------|

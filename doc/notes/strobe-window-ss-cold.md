@@ -35,5 +35,5 @@ The row needs a change to the delay line or its bias. A bias current that
 tracks the stage delay across process and temperature, or stage sizing with
 more headroom for the starved sources at 1.62 V, would center the window. No
 circuit was changed for this note, and the 11 uA result was a sensitivity run
-only. The ss_cold figure can be measured by the testbench only after the
-sense pull-down is fixed (see `delay-line-sense-ss-model.md`).
+only. The row stays in signoff/pending with its figure until the delay line is
+redesigned.

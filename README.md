@@ -1,0 +1,127 @@
+# bucket-scope
+
+bucket-scope is a single-shot supply-transient capture macro for a SKY130 CMOS
+image sensor. It probes the 1.8 V column-logic rail, freezes 16 samples of one
+droop in an 8 ns window, and reads them to the column ADC through a correlated
+double sampling (CDS) stage that removes the readout followers' threshold
+spread. It runs from its own 1.62 to 1.98 V analog supply from -20 to 85 C, with
+input ranges of ±250 mV and ±500 mV around the rail.
+
+## 1. Design
+
+A two-range capacitive attenuator couples the rail onto N1, the gate of an NMOS
+source follower that drives the sampling bus SBUS. N1 is precharged one Vgs
+above VREF from a replica of the follower before each capture. A 16-tap
+current-starved delay line, with three lead-in and three trailing taps, opens
+each cell for three strobe intervals and closes the 16 cells 500 ps apart. Each
+cell holds the bus on a 0.3 pF MIM capacitor and is read by its own PMOS
+follower onto the column bus COL. Each cell is read twice through the CDS
+stage, once for its signal with the stage clamped and once after its hold
+capacitor is re-sampled to VREF with the clamp released. The difference,
+(C1/C2)(V_hold - VREF), is driven around VCM into the ADC's 2 pF.
+
+```
+VPROBE ─ Ctop ─┬─ N1 ─[NMOS follower]─ SBUS ─┬─ cell 0 … cell 15 ─ 3 trailing dummies
+               ├─ Cbot ─ AVSS                 │   switch, C_hold, PMOS follower, mux
+               └─ Cr2 ─[range switch]─ AVSS   └─ refbus switch ─ VREF
+COL ─ C1 ─┬─[two-stage Miller OTA]─┬─ OUT ─ ADC (2 pF)
+          └──── C2, clamp ─────────┘
+IBIAS ─ bias: mirrors, replica leg (VREF, precharge level), VCM
+FIRE ─ delay line: lead-in taps, taps 0 … 15, trailing taps ─ strobes S0 … S15, SD0 … SD2
+CLK, RST_N, START, RANGE ─ sequencer (sky130_fd_sc_hd) ─ SAMPLE, BUSY and the core lines
+```
+
+A START runs 87 cycles of the 10 MHz clock. Cycle 0 resets the cells to VREF,
+cycle 1 precharges N1, cycle 2 releases it, cycle 3 fires the delay line, and
+cycles 6 to 85 read the 16 cells in five cycles each. SAMPLE is high for 200 ns
+in each read and its falling edge is the ADC sampling instant.
+
+The sources are laid out as follows.
+
+| Folder      | Contents |
+|-------------|----------|
+| xschem/     | leaf cells: attenuator, input_buffer, bias, delay_line, sample_cell, ota, cds_stage, receiver |
+| spice/      | sample_array and the analog core top, bucket_scope_core |
+| rtl/        | the sequencer in SystemVerilog |
+| benches/    | ngspice decks, the whole-macro fixture and the command benches |
+| bucket_scope/ | Python measurement and reconstruction used by the command benches |
+| signoff/    | sign-off configuration, the locked limits and the pending list |
+| tests/      | tests of the measurement and reconstruction code |
+| doc/        | design review record and design notes |
+
+## 2. Results
+
+Every figure below was made by `signoff run signoff/bucket_scope.toml` on the
+schematic netlists (no layout is drawn yet), with the bench named, at the
+corner named. ss_cold is ss at 1.62 V and -20 C, ff_hot is ff at 1.98 V and
+85 C. The mismatch figures are the worst of 8 fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|-----|-------|----|---------|--------|-------|--------|
+| capture error, range 1 | ≤ 10 mV rms | 2.04 | 4.64 | 1.67 | capture | met, schematic |
+| capture error, range 2 (stretch) | ≤ 7.5 mV rms | 3.31 | 7.77 | 4.87 | capture_r2 | missed at ss_cold, schematic |
+| offset after CDS | ≤ 5 mV | 19.5 (7.1 to 19.5) | | | mismatch | missed, schematic |
+| offset before CDS (reported) | | 62.6 (31 to 63) | | | mismatch | schematic |
+| gain spread | ≤ 1.5 % | 2.43 (1.28 to 2.43) | | | mismatch | missed, schematic |
+| strobe window | 6.4 to 9.6 ns | 8.09 | 10.39 | 9.41 | strobe | missed at ss_cold, schematic |
+| droop of the last cell, worse range | ≤ 5 mV | | | 2.82 | droop | met, schematic |
+| average supply current | ≤ 1 mA | 0.382 | | | capture | met, schematic |
+| peak supply current (reported) | | 11.0 mA | | | capture | schematic |
+| OTA phase margin | ≥ 60 deg | 79.4 | 87.8 | 68.4 | ota | met, schematic |
+| model against transistors | ≤ 3 mV rms | | | | | model not built |
+| sequencer bench, reset, slack, routing | | | | | | not built |
+
+The specification binds offset after CDS, gain spread and droop on the
+extracted array. The array is not drawn yet, so these figures come from the
+schematic array and the rows stand open in signoff/pending until the extracted
+array replaces it. Open rows and parts are listed there with their reasons, and
+doc/design_review.rst keeps the review findings with the runs that cover them.
+
+`make typ` prints the 16 reconstructed samples of the range 1 ring (first peak
+200 mV, 100 MHz, 10 ns decay) against the stimulus.
+
+## 3. Getting started
+
+Two commands set up and run everything on a fresh machine with the tools of
+section 4. The first runs the whole macro at typical and prints its samples,
+and the second runs the tests.
+
+```
+make setup typ
+make setup test
+```
+
+The Makefile has the following targets.
+
+| Target    | Action |
+|-----------|--------|
+| setup     | installs the Python packages of requirements.txt |
+| netlist   | netlists every schematic into build/netlist |
+| typ       | capture bench at tt, then the reconstructed samples against the ring |
+| corners   | capture, capture_r2, strobe, ota, frontend and readout benches at tt, ss_cold and ff_hot |
+| mc        | mismatch bench over MC_SAMPLES fixed-seed samples (default 8) |
+| test      | the tests of the measurement and reconstruction code |
+
+CI runs `.ci/run`, which netlists every schematic, runs `make setup test`,
+runs `signoff run signoff/bucket_scope.toml` whole and prints signoff/pending.
+
+## 4. Tools
+
+The project needs the sign-off command `signoff`, which judges every row
+against the locked limits. Only a run whose last line is SIGNOFF PASS is
+signed off. A run that ends in SIGNOFF OPEN has every failure listed in
+signoff/pending, and the macro is not signed off. The current verdict is
+SIGNOFF OPEN.
+
+It also needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation
+(d_cosim, ivlng), xschem, Icarus Verilog, the SKY130 PDK under $PDK_ROOT, and
+Python 3 with NumPy and pytest.
+
+## 5. Simulation time
+
+One whole-macro transient of 8.7 us at tt took 97 s of CPU time on one thread
+(ngspice's own count, quiet run of the capture bench, schematic). The capture
+bench, with its two whole-macro runs and two block runs, takes about 3 minutes.
+The whole `signoff run` took 11 minutes 44 seconds on 8 cores, 81 CPU-minutes
+in all, of which the 16 whole-macro runs of the mismatch bench take the
+largest part.
