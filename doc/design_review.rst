@@ -243,7 +243,7 @@ following table, and each has a note of its own.
      - A whole-macro transient took 4 minutes 46 seconds on one thread at tt,
        over the 3-minute budget.
      - Trapezoidal integration, the KLU solver, device bypass and a 5 ns
-       maximum step. Hold instants then differ by up to 48 ps from a run at
+       maximum step. Hold instants then differ by up to 35 ps from a run at
        a relative tolerance of 1e-4, which the model agreement row will
        need to revisit.
      - README, CPU time of one whole-macro run.
