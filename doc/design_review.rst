@@ -51,7 +51,8 @@ The findings of the first review are given in the following table.
      - A precharge level two Vgs above VREF needed 1.92 V at ss_cold, 1.62 V,
        -20 C, so the replica starved and VREF fell to about 0.2 V.
      - N1 is precharged one Vgs above VREF, from the replica's diode node.
-     - frontend bench, replica_headroom_v (make corners).
+     - frontend bench (make corners), replica_headroom_v, 0.43 V at ss_cold
+       against at least 0.3 V.
    * - R4
      - serious
      - A diode charging N1 alone ends its pulse in weak inversion, 0.1 V high,
