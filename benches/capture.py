@@ -4,11 +4,8 @@
 # =============================================================================
 
 import argparse
-import json
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -35,8 +32,7 @@ def main():
     tau_ns = blocks.tracking(setup, range_select)
     chain = blocks.chain(setup, range_select)
     curve = recon.fit_cubic(chain["levels_v"], chain["out_v"])
-    middle = slice(1, 4)
-    hold_gain = float(np.polyfit(chain["levels_v"][middle], chain["hold_v"][middle], 1)[0])
+    hold_gain = blocks.hold_gain(chain)
 
     # Quiet whole-macro run
     quiet = macro.measure(macro.simulate(setup, macro.quiet(), range_select, "quiet"),

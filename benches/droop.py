@@ -6,8 +6,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bucket_scope import blocks, macro, spice                       # noqa: E402
@@ -26,7 +24,7 @@ def main():
     for range_select in (0, 1):
         scale = blocks.full_scale_v(range_select)
         chain = blocks.chain(setup, range_select)
-        hold_gain = float(np.polyfit(chain["levels_v"][1:4], chain["hold_v"][1:4], 1)[0])
+        hold_gain = blocks.hold_gain(chain)
         run = macro.measure(macro.simulate(setup, macro.step(scale, STEP_NS), range_select,
                                            f"full_scale_r{range_select + 1}"),
                             setup.vdd, setup.dvdd)

@@ -28,7 +28,7 @@ def main():
     # Gains of this sample
     chain = blocks.chain(setup, 0)
     out_gain = fit_cubic(chain["levels_v"], chain["out_v"])[1]
-    hold_gain = float(np.polyfit(chain["levels_v"][1:4], chain["hold_v"][1:4], 1)[0])
+    hold_gain = blocks.hold_gain(chain)
 
     # Quiet and stepped captures
     quiet = macro.measure(macro.simulate(setup, macro.quiet(), 0, "quiet"), setup.vdd, setup.dvdd)

@@ -127,6 +127,12 @@ def time_constant(time_ns, wave, step_ns):
 # Transfer curve
 # -----------------------------------------------------------------------------
 
+def hold_gain(chain_run):
+    """Rail-to-hold gain of the chain run, a line through the middle three levels."""
+    middle = slice(1, 4)
+    return float(np.polyfit(chain_run["levels_v"][middle], chain_run["hold_v"][middle], 1)[0])
+
+
 def chain_timing():
     """Event times of the chain run in ns: five levels, five reads."""
     level_at = [210.0 + 40.0 * j for j in range(CHAIN_CELLS)]

@@ -14,7 +14,6 @@ CHANNELS    = 16
 CYCLE_NS    = 100.0
 CYCLE0_NS   = 50.0         # rising clock edge that starts cycle 0
 FIRE_CYCLE  = 3
-PARK_CYCLE  = 5
 READ_CYCLE  = 6
 CELL_CYCLES = 5
 STOP_NS     = 8700.0

@@ -49,7 +49,6 @@ class Setup:
             self.vrail = float(environ["SIGNOFF_VRAIL"])
         except (KeyError, ValueError) as error:
             raise SimulationError(f"signoff set-up incomplete: {error}") from error
-        self.seed = environ.get("SIGNOFF_SEED", "")
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
