@@ -69,10 +69,8 @@ def array_line(strobes, muxes):
 
 
 def block_deck(setup, name, body, tran, vectors):
-    array = spice.ROOT / "spice" / "sample_array.spice"
     return (f"* {name}: block run\n"
             f"{setup.includes()}"
-            f".include {array}\n"
             f"{body}\n"
             f".control\n"
             f"set num_threads=1\n"

@@ -10,6 +10,7 @@ from pathlib import Path
 from .waves import WaveError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
+ARRAY = ROOT / "spice" / "sample_array.spice"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -55,8 +56,14 @@ class Setup:
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def includes(self):
-        return (f".include {self.header}\n"
+        text = (f".include {self.header}\n"
                 f".include {self.netlist}\n")
+        return text + ("" if self.defines("sample_array") else f".include {ARRAY}\n")
+
+    def defines(self, cell):
+        """True when the signoff netlist carries the cell, as a drawn block does."""
+        pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE | re.MULTILINE)
+        return bool(pattern.search(self.netlist.read_text(errors="replace")))
 
 
 # -----------------------------------------------------------------------------

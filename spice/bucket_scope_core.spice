@@ -2,7 +2,7 @@
 * bucket_scope_core.spice  Analog core of the capture macro
 * ==============================================================================
 
-.include sample_array.spice
+* The sampler array comes with the cells, drawn or from spice/sample_array.spice.
 
 .subckt bucket_scope_core VPROBE IBIAS OUT
 + BUSY_A SINK_EN ARM DISCHARGE PRECHARGE REFBUS FIRE CLAMP RANGE_R2 PARK

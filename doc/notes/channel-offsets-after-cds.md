@@ -23,6 +23,21 @@ at the other cells' hold instants, and COL at their signal reads shows the same
 pattern, so the difference is held on the capacitor at the capture and CDS
 cannot remove it.
 
+The hold nodes show where the spread arises. In mismatch sample 1 at tt
+(quiet and +200 mV step runs of the mismatch bench, stopped at 700 ns, with
+every hold node saved), the held level after the capture lies 16.6 to 23.1 mV
+below SBUS and the gain from SBUS to the hold node runs from 0.969 to 0.987, a
+1.8 % spread that is already on the capacitors before any readout. Cells with
+a larger pedestal have a lower gain, so one term scales with the SBUS level.
+At every hold edge k the same tap opens cell k+3, whose capacitor still holds
+its reset level, and the charge it shares with SBUS reaches cell k while its
+switch is turning off. The held fraction of that kick depends on the few
+picoseconds between the two gate edges, so it varies from cell to cell with
+the mismatch of the strobe gates. Two probe runs of the same sample confirm
+the dependence. Opening each cell about 130 ps earlier left the spread at
+1.7 to 1.9 %, and delaying every opening by a 25 fF load on its gate input
+raised it to 3.1 %, alternating between odd and even cells.
+
 ## 3. Fix
 
 Not fixed in the first cut. The disturbance of SBUS at the first and last hold
