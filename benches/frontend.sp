@@ -57,6 +57,18 @@ vreset  strobe_b 0 pwl(0 0 102n 0 102.1n {vdd} 202n {vdd} 202.1n 0)
 xmref   sbus refbus vref avss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 csbus   sbus avss 100f
 
+* ------------------------------------------------------------------------------
+* Bias loads of the other blocks
+* ------------------------------------------------------------------------------
+* Gates of the delay line, COL source and OTA mirrors, so that the bias starts
+* up as slowly as in the macro.
+xlvbp1  avdd vbp avdd avdd sky130_fd_pr__pfet_01v8 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlvbp2  avdd vbp avdd avdd sky130_fd_pr__pfet_01v8 L=1 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlvbp3  avdd vbp avdd avdd sky130_fd_pr__pfet_01v8 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlvbn1  avss vbn avss avss sky130_fd_pr__nfet_01v8 L=1 W=4  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xlvbn2  avss vbn avss avss sky130_fd_pr__nfet_01v8 L=1 W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xlvbn3  avss vbn avss avss sky130_fd_pr__nfet_01v8 L=1 W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
 .subckt hold_cell bus gate avss w=12.1
 xsw  bus gate hold avss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xch  hold avss sky130_fd_pr__cap_mim_m3_1 W={w} L={w} MF=1
@@ -100,37 +112,44 @@ xchtest htest avss sky130_fd_pr__cap_mim_m3_1 W={hold_w} L={hold_w} MF=1
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
+* Settled levels are read at 398 ns, the end of cycle 2. The cell reset level
+* is read at the end of cycle 0 and the bias at the end of the precharge.
 .control
-save v(sbus) v(vref) v(vcm) v(vpre_n) v(vprobe) v(n1) i(vavdd) v(avdd)
+save v(sbus) v(vref) v(vcm) v(vpre_n) v(vprobe) v(n1) v(xh3.hold) i(vavdd) v(avdd)
 run
-meas tran vref_end   find v(vref)   at=398n
-meas tran vcm_end    find v(vcm)    at=398n
-meas tran vpre_end   find v(vpre_n) at=398n
-meas tran sbus_end   find v(sbus)   at=398n
-meas tran vdd_end    find v(avdd)   at=398n
-meas tran sbus_a     find v(sbus)   at=418n
-meas tran sbus_b     find v(sbus)   at=455n
-meas tran rail_a     find v(vprobe) at=418n
-meas tran rail_b     find v(vprobe) at=455n
-meas tran sbus_c     find v(sbus)   at=458n
-meas tran sbus_d     find v(sbus)   at=495n
-meas tran vref_pre   find v(vref)   at=700n
-meas tran vref_rec   find v(vref)   at=802n
-meas tran vref_max   max  v(vref)   from=100n to=500n
-meas tran vref_min   min  v(vref)   from=100n to=500n
-meas tran idd_busy   avg  i(vavdd)  from=340n to=398n
-meas tran idd_off    avg  i(vavdd)  from=40n  to=98n
-let quiet1 = 1000*(sbus_end - vref_end)
-let gain1  = (sbus_b - sbus_a)/(rail_b - rail_a)
-let rout   = (sbus_c - sbus_d)/1e-4
-let recov  = 1000*abs(vref_rec - vref_pre)
-let excur  = 1000*abs(vref_max - vref_end)
-if abs(vref_min - vref_end) > abs(vref_max - vref_end)
-  let excur = 1000*abs(vref_min - vref_end)
-end
-let ibusy  = -1e6*idd_busy
-let ioff   = -1e6*idd_off
-let head   = vdd_end - vpre_end
+meas tran vref_end   find v(vref)      at=398n
+meas tran vcm_end    find v(vcm)       at=398n
+meas tran vpre_end   find v(vpre_n)    at=398n
+meas tran sbus_end   find v(sbus)      at=398n
+meas tran vdd_end    find v(avdd)      at=398n
+meas tran cell_c0    find v(xh3.hold)  at=200n
+meas tran vref_p     find v(vref)      at=300n
+meas tran vcm_p      find v(vcm)       at=300n
+meas tran vpre_p     find v(vpre_n)    at=301.9n
+meas tran n1_p       find v(n1)        at=301.9n
+meas tran sbus_a     find v(sbus)      at=418n
+meas tran sbus_b     find v(sbus)      at=455n
+meas tran rail_a     find v(vprobe)    at=418n
+meas tran rail_b     find v(vprobe)    at=455n
+meas tran sbus_c     find v(sbus)      at=458n
+meas tran sbus_d     find v(sbus)      at=495n
+meas tran vref_pre   find v(vref)      at=700n
+meas tran vref_rec   find v(vref)      at=802n
+meas tran vref_max   max  v(vref)      from=202n to=500n
+meas tran vref_min   min  v(vref)      from=202n to=500n
+meas tran idd_busy   avg  i(vavdd)     from=340n to=398n
+meas tran idd_off    avg  i(vavdd)     from=40n  to=98n
+let quiet1  = 1000*(sbus_end - vref_end)
+let gain1   = (sbus_b - sbus_a)/(rail_b - rail_a)
+let rout    = (sbus_c - sbus_d)/1e-4
+let recov   = 1000*abs(vref_rec - vref_pre)
+let excur   = 1000*max(abs(vref_max - vref_end), abs(vref_min - vref_end))
+let reset0  = 1000*(cell_c0 - vref_end)
+let settle  = 1000*max(max(abs(vref_p - vref_end), abs(vcm_p - vcm_end)), abs(vpre_p - vpre_end))
+let pre1    = 1000*(n1_p - vpre_p)
+let ibusy   = -1e6*idd_busy
+let ioff    = -1e6*idd_off
+let head    = vdd_end - vpre_end
 set vref_v = $&vref_end
 set vcm_v  = $&vcm_end
 set vpre_v = $&vpre_end
@@ -138,30 +157,41 @@ set quiet1 = $&quiet1
 set gain1  = $&gain1
 set rout   = $&rout
 set recov  = $&recov
-set excur  = $&excur
+set excur1 = $&excur
+set reset0 = $&reset0
+set settle1 = $&settle
+set pre1   = $&pre1
 set ibusy  = $&ibusy
 set ioff   = $&ioff
 set head   = $&head
 set wr_singlescale
-wrdata frontend_r1.txt v(sbus) v(vref) v(vpre_n) v(n1)
+wrdata frontend_r1.txt v(sbus) v(vref) v(vpre_n) v(n1) v(vcm) v(xh3.hold)
 
 alterparam range=1
 reset
 run
-meas tran vref_end   find v(vref)   at=398n
-meas tran sbus_end   find v(sbus)   at=398n
-meas tran sbus_a     find v(sbus)   at=418n
-meas tran sbus_b     find v(sbus)   at=455n
-meas tran rail_a     find v(vprobe) at=418n
-meas tran rail_b     find v(vprobe) at=455n
-let quiet2 = 1000*(sbus_end - vref_end)
-let gain2  = (sbus_b - sbus_a)/(rail_b - rail_a)
-let quiet1 = $quiet1
-let quiet  = abs(quiet2)
-if abs(quiet1) > abs(quiet2)
-  let quiet = abs(quiet1)
-end
-wrdata frontend_r2.txt v(sbus) v(vref) v(vpre_n) v(n1)
+meas tran vref_end   find v(vref)      at=398n
+meas tran vcm_end    find v(vcm)       at=398n
+meas tran vpre_end   find v(vpre_n)    at=398n
+meas tran sbus_end   find v(sbus)      at=398n
+meas tran vref_p     find v(vref)      at=300n
+meas tran vcm_p      find v(vcm)       at=300n
+meas tran vpre_p     find v(vpre_n)    at=301.9n
+meas tran n1_p       find v(n1)        at=301.9n
+meas tran sbus_a     find v(sbus)      at=418n
+meas tran sbus_b     find v(sbus)      at=455n
+meas tran rail_a     find v(vprobe)    at=418n
+meas tran rail_b     find v(vprobe)    at=455n
+meas tran vref_max   max  v(vref)      from=202n to=500n
+meas tran vref_min   min  v(vref)      from=202n to=500n
+let quiet2  = 1000*(sbus_end - vref_end)
+let gain2   = (sbus_b - sbus_a)/(rail_b - rail_a)
+let pre2    = 1000*(n1_p - vpre_p)
+let quiet   = max(abs(quiet2), abs($quiet1))
+let excur   = max(1000*max(abs(vref_max - vref_end), abs(vref_min - vref_end)), $excur1)
+let settle  = max(1000*max(max(abs(vref_p - vref_end), abs(vcm_p - vcm_end)), abs(vpre_p - vpre_end)), $settle1)
+let pre     = max(abs(pre2), abs($pre1))
+wrdata frontend_r2.txt v(sbus) v(vref) v(vpre_n) v(n1) v(vcm) v(xh3.hold)
 
 echo "vref_v = $vref_v"
 echo "vcm_v = $vcm_v"
@@ -170,11 +200,16 @@ echo "quiet_offset_r1_mv = $quiet1"
 echo "quiet_offset_r2_mv = $&quiet2"
 echo "quiet_offset_mv = $&quiet"
 echo "replica_headroom_v = $head"
+echo "cell_reset_offset_mv = $reset0"
+echo "bias_settle_mv = $&settle"
+echo "precharge_error_r1_mv = $pre1"
+echo "precharge_error_r2_mv = $&pre2"
+echo "precharge_error_mv = $&pre"
 echo "gain_r1 = $gain1"
 echo "gain_r2 = $&gain2"
 echo "rout_ohm = $rout"
 echo "vref_recovery_mv = $recov"
-echo "vref_excursion_mv = $excur"
+echo "vref_excursion_mv = $&excur"
 echo "idd_busy_ua = $ibusy"
 echo "idd_off_ua = $ioff"
 .endc

@@ -17,7 +17,7 @@ C {devices/iopin.sym} 40 -40 0 0 {name=p4 lab=AVSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 lab=N1}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 lab=VPROBE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C2 model=cap_mim_m3_1 W=16.58 L=16.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C2 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l3 lab=N1}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l4 lab=AVSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}

@@ -8,14 +8,14 @@ T {input_buffer.sch  NMOS source follower onto SBUS with precharge} 0 -260 0 0 0
 T {follower} 200 -200 0 0 0.25 0.25 {}
 T {40 units of the replica cell, 12 mS at 1 mA for under 100 Ohm} 260 -40 0 0 0.25 0.25 {}
 T {precharge and discharge of N1} 200 200 0 0 0.25 0.25 {}
-T {cancels part of the PMOS charge injection} 260 360 0 0 0.25 0.25 {}
-T {carries the 1.1 V level that the NMOS cannot pass at 1.62 V} 560 360 0 0 0.25 0.25 {}
+T {takes N1 up to about 0.9 V at the start of the pulse} 260 360 0 0 0.25 0.25 {}
+T {lvt, so it still conducts at 1.2 V and -20 C, under 4 kOhm with Cr2} 560 360 0 0 0.25 0.25 {}
 T {N1 to AVSS in a few ns} 860 360 0 0 0.25 0.25 {}
-T {sink bias, 50 uA local mirror} 200 600 0 0 0.25 0.25 {}
-T {5 copies of the VBN master for 50 uA} 260 760 0 0 0.25 0.25 {}
+T {sink bias, 10 uA local mirror, 1:5 into the sink diode} 200 600 0 0 0.25 0.25 {}
+T {one VBN master copy, so the enable edge kicks VBN little} 260 760 0 0 0.25 0.25 {}
 T {leg enable, no current while the sink is off} 260 960 0 0 0.25 0.25 {}
 T {local PMOS diode} 560 760 0 0 0.25 0.25 {}
-T {1:1 into the sink diode} 560 960 0 0 0.25 0.25 {}
+T {50 uA into the sink diode} 560 960 0 0 0.25 0.25 {}
 T {turns M8 off} 860 760 0 0 0.25 0.25 {}
 T {sink} 200 1200 0 0 0.25 0.25 {}
 T {sink diode at 50 uA, keeps VBN free of the large gate} 260 1360 0 0 0.25 0.25 {}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l1 lab=N1}
 C {devices/lab_pin.sym} 220 -30 2 0 {name=l2 lab=AVDD}
 C {devices/lab_pin.sym} 220 30 2 0 {name=l3 lab=SBUS}
 C {devices/lab_pin.sym} 220 0 2 0 {name=l4 lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -50,10 +50,10 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l5 lab=PRECHARGE}
 C {devices/lab_pin.sym} 220 370 2 0 {name=l6 lab=N1}
 C {devices/lab_pin.sym} 220 430 2 0 {name=l7 lab=VPRE}
 C {devices/lab_pin.sym} 220 400 2 0 {name=l8 lab=AVSS}
-C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=M3 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l9 lab=PRECHARGE_B}
 C {devices/lab_pin.sym} 520 370 2 0 {name=l10 lab=N1}
 C {devices/lab_pin.sym} 520 430 2 0 {name=l11 lab=VPRE}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 780 400 0 0 {name=l13 lab=DISCHARGE}
 C {devices/lab_pin.sym} 820 370 2 0 {name=l14 lab=N1}
 C {devices/lab_pin.sym} 820 430 2 0 {name=l15 lab=AVSS}
 C {devices/lab_pin.sym} 820 400 2 0 {name=l16 lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M5 L=1 W=2 nf=1 mult=5
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M5 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 180 1000 0 0 {name=l21 lab=SINK_EN}
 C {devices/lab_pin.sym} 220 970 2 0 {name=l22 lab=VPM}
 C {devices/lab_pin.sym} 220 1030 2 0 {name=l23 lab=NA}
 C {devices/lab_pin.sym} 220 1000 2 0 {name=l24 lab=AVSS}
-C {sky130_fd_pr/pfet_01v8.sym} 500 800 0 0 {name=M7 L=1 W=8 nf=1 mult=5
+C {sky130_fd_pr/pfet_01v8.sym} 500 800 0 0 {name=M7 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
