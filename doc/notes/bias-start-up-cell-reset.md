@@ -54,14 +54,16 @@ The capture bench (quiet whole-macro run, schematic) gives the following
 figures. vref_excursion_mv covers cycles 0 to 3 from the start of cycle 0, so
 it holds the start-up of VREF from 0 V and equals VREF within 15 mV.
 
-| figure | tt, range 1 | tt, range 2 | ss_cold, range 1 | ss_cold, range 2 |
+| run | cell_reset_offset_mv | vref_excursion_mv | avdd_average_ma | avdd_peak_ma |
 |---|---|---|---|---|
-| cell_reset_offset_mv | 0.74 | 0.76 | 0.53 | 0.70 |
-| vref_excursion_mv | 459.8 | 460.9 | 412.9 | 413.9 |
-| avdd_average_ma | 0.762 | 0.762 | 0.704 | 0.704 |
-| avdd_peak_ma | 11.0 | 11.4 | 7.0 | 7.3 |
+| tt, range 1 | 0.74 | 459.8 | 0.762 | 11.0 |
+| tt, range 2 | 0.76 | 460.9 | 0.762 | 11.4 |
+| ss_cold, range 1 | 0.53 | 412.9 | 0.704 | 7.0 |
+| ss_cold, range 2 | 0.70 | 413.9 | 0.704 | 7.3 |
+| ff_hot, range 1 | 0.83 | 510.3 | 0.834 | 13.9 |
+| ff_hot, range 2 | 1.22 | 511.2 | 0.834 | 14.4 |
 
-The reset level in the macro is still 0.5 to 0.8 mV above the settled VREF,
+The reset level in the macro is still 0.5 to 1.2 mV above the settled VREF,
 against 0.1 mV. VREF reaches its level about 70 ns into cycle 0, but then falls
 by about 1 mV with a time constant of roughly 50 ns until cycle 2, and SBUS sits
 0.36 mV above VREF during cycle 0. The frontend bench, which has the bias loads

@@ -60,6 +60,26 @@ precharge_error_mv is N1 against VPRE at the end of the pulse.
 | ss_cold | +5.56 | +4.48 | 0.001 | 0.403 |
 | ff_hot | +5.68 | +2.96 | 0.000 | 0.494 |
 
-The capture benches (quiet whole-macro run, schematic) give a quiet SBUS level
-of +4.58 mV on range 1 and +3.14 mV on range 2 at tt, and +4.99 mV on range 1
-and +4.58 mV on range 2 at ss_cold.
+The crossings (frontend bench of benches/crossings.toml, schematic) give the
+following figures.
+
+| crossing | quiet r1 (mV) | quiet r2 (mV) | VREF (V) | replica_headroom_v |
+|---|---|---|---|---|
+| ss, -20 C, 1.62 V, nominal res/cap | +5.20 | +4.31 | 0.362 | 0.53 |
+| ff, 85 C, 1.62 V | +7.90 | +5.22 | 0.501 | 0.56 |
+| ff, res/cap high | +5.64 | +3.55 | 0.532 | 0.69 |
+| ss, res/cap low | +3.59 | +2.64 | 0.366 | 0.74 |
+| ss, 85 C, 1.98 V | +3.55 | +1.88 | 0.478 | 0.83 |
+
+The capture benches (quiet whole-macro run, schematic) give the following
+quiet SBUS levels.
+
+| corner | range 1 (mV) | range 2 (mV) |
+|---|---|---|
+| tt | +4.58 | +3.14 |
+| ss_cold | +4.99 | +4.58 |
+| ff_hot | +5.67 | +3.13 |
+
+VREF spans 0.36 to 0.53 V over the corners and crossings, inside 0.45 V
++- 0.1 V, with the least margin at the slow crossings with nominal or low
+resistors.
