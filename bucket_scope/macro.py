@@ -130,7 +130,9 @@ def measure(waves, vdd, dvdd):
     before_fire = cycle_ns(FIRE_CYCLE) - 5.0
     sbus_quiet_v = at("v(xcore.sbus)", before_fire)
     vref_v = at("v(xcore.vref)", before_fire)
-    window = (time >= cycle_ns(0)) & (time <= cycle_ns(FIRE_CYCLE + 1))
+    # VREF from the last 20 ns of the cell reset, once the bias has started,
+    # to the end of the capture cycle
+    window = (time >= cycle_ns(1) - 20.0) & (time <= cycle_ns(FIRE_CYCLE + 1))
     vref = waves["v(xcore.vref)"][window]
 
     # Supply over the BUSY interval

@@ -65,8 +65,10 @@ def supply(spikes_a):
             triangle(8680.0, 0.0, 20e-3, 0.05) + [(STOP_NS, 0.0)])
 
 
-def vref(dips_v):
+def vref(dips_v, reset_dip_v=0.0):
     return ([(0.0, 0.0), (20.0, 0.0), (40.0, VREF_V)] +
+            triangle(80.0, VREF_V, VREF_V - 0.3, 5.0) +
+            triangle(140.0, VREF_V, VREF_V + reset_dip_v, 0.5) +
             triangle(200.0, VREF_V, VREF_V + dips_v[0], 0.5) +
             triangle(420.0, VREF_V, VREF_V + dips_v[1], 0.5) +
             triangle(700.0, VREF_V, VREF_V - 0.03, 0.5) + [(STOP_NS, VREF_V)])
@@ -86,7 +88,7 @@ def sample_edges(falls_ns):
     return edges
 
 
-def lines(spikes_a=SPIKES_A, dips_v=VREF_DIPS):
+def lines(spikes_a=SPIKES_A, dips_v=VREF_DIPS, reset_dip_v=0.0):
     out, col = [], []
     for k in range(CHANNELS):
         out += [(read_ns(k, 3), OUT_V[k]), (read_ns(k + 1, 0), CLAMP_V)]
@@ -101,7 +103,7 @@ def lines(spikes_a=SPIKES_A, dips_v=VREF_DIPS):
         "v(xcore.sbus)": [(0.0, 0.6), (50.0, 0.6), (52.0, 0.09), (150.0, 0.23),
                           (250.0, 0.445), (300.0, 0.447), (350.0, 0.448), (352.0, 0.40),
                           (365.0, 0.47), (450.0, 0.449), (STOP_NS, 0.449)],
-        "v(xcore.vref)": vref(dips_v),
+        "v(xcore.vref)": vref(dips_v, reset_dip_v),
         "v(xcore.col)":  staircase(VREF_V, col),
         "i(vavdd)":      [(t, -a) for t, a in supply(spikes_a)],
         "v(xcore.xarray.xcell15.hold)":
@@ -164,8 +166,14 @@ def test_readout_levels(nominal):
 
 @pytest.mark.parametrize("dips_v", [VREF_DIPS, VREF_DIPS[::-1]])
 def test_vref_excursion(dips_v):
-    # The start-up before 40 ns and the 30 mV dip at 700 ns lie outside cycles 0 to 3.
+    # The start-up dip at 80 ns comes before the last 20 ns of the reset, and the
+    # 30 mV dip at 700 ns after the capture cycle.
     assert figures(lines(dips_v=dips_v))["vref_excursion_v"] == pytest.approx(0.017, abs=1e-9)
+
+
+def test_vref_excursion_at_the_end_of_the_reset():
+    result = figures(lines(reset_dip_v=-0.02))
+    assert result["vref_excursion_v"] == pytest.approx(0.025, abs=1e-9)
 
 
 @pytest.mark.parametrize("spikes_a", [SPIKES_A, SPIKES_A[::-1]])
