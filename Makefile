@@ -57,6 +57,29 @@ mc: netlist
 comma := ,
 
 # ------------------------------------------------------------------------------
+# Sampler array layout
+# ------------------------------------------------------------------------------
+
+ARRAY_CONFIG := signoff/sample_array.toml
+ARRAY_GDS    := build/gds/sample_array.gds
+MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PY   ?= $(PYTHON_EXE)
+
+.PHONY: array array-lvs array-png
+
+array:
+	@mkdir -p $(dir $(ARRAY_GDS))
+	rm -f $(ARRAY_GDS)
+	$(MAGIC) layout/sample_array.tcl < /dev/null > build/gds/sample_array.log 2>&1
+	@test -s $(ARRAY_GDS) || { echo "Magic wrote no $(ARRAY_GDS), see build/gds/sample_array.log"; exit 1; }
+
+array-lvs: netlist array
+	signoff run $(ARRAY_CONFIG) --only drc,lvs
+
+array-png: array
+	$(KLAYOUT_PY) layout/sample_array_png.py $(ARRAY_GDS) doc/sample_array.png
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 

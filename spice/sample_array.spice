@@ -56,10 +56,4 @@ xpark    PDRAIN VREF  COL  COL  sky130_fd_pr__pfet_01v8_lvt  W=3  L=0.35 nf=1 ad
 * same sizes as the cell follower and its mux switch
 xparksw  PDRAIN PARK  AVSS AVSS sky130_fd_pr__nfet_01v8      W=1  L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ------------------------------------------------------------------------------
-* Wire-load estimates
-* ------------------------------------------------------------------------------
-cwsbus   SBUS  AVSS 100f
-cwcol    COL   AVSS 150f
-
 .ends sample_array
