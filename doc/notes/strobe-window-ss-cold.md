@@ -31,9 +31,12 @@ window to 9.72 ns.
 
 ## 3. Fix
 
-The row needs a change to the delay line or its bias. A bias current that
-tracks the stage delay across process and temperature, or stage sizing with
-more headroom for the starved sources at 1.62 V, would center the window. No
-circuit was changed for this note, and the 11 uA result was a sensitivity run
-only. The row stays in signoff/pending with its figure until the delay line is
-redesigned.
+Not yet fixed. The stage currents are not the cause. The interval is set by
+the pfet switch's source-gate voltage at about 10 uA, which is 0.16 V higher at
+ss_cold than at tt, and by charge sharing on the starver nodes, so a bias
+current that only tracks AVDD makes ss_cold worse. The crossings add
+ff_hot_low (7.28 ns) and ss_hot_high (8.72 ns), and only tt and ff_hot_low lie
+within 8 ns ± 12 %. The analysis, the figures at every corner and crossing and
+the changes tried are in the note "Delay line dependence on supply,
+temperature and process". The row stays in signoff/pending until the delay
+line is redesigned.
