@@ -74,7 +74,7 @@ def block_deck(setup, name, body, tran, vectors):
             f"{body}\n"
             f".control\n"
             f"set num_threads=1\n"
-            f"{spice.wrdata_lines(name, vectors, tran + chr(10))}"
+            f"{spice.wrdata_lines(name, setup.nodes(vectors), tran + chr(10))}"
             f".endc\n"
             f".end\n")
 

@@ -82,7 +82,7 @@ def deck(setup, source, range_select, name, maxstep_ns=5.0):
             f".options klu bypass=1\n"
             f".control\n"
             f"set num_threads=1\n"
-            f"{spice.wrdata_lines(name, VECTORS, tran)}"
+            f"{spice.wrdata_lines(name, setup.nodes(VECTORS), tran)}"
             f".endc\n"
             f".end\n")
 

@@ -60,6 +60,16 @@ class Setup:
                 f".include {self.netlist}\n")
         return text + ("" if self.defines("sample_array") else f".include {ARRAY}\n")
 
+    def nodes(self, vectors):
+        """Vectors as the netlist names them: Magic flattens the drawn array,
+        so xarray.xcell15.hold is the node xarray.xcell15_hold there."""
+        flat = re.search(r"^\S+ .*\bxcell0_hold\b", self.netlist.read_text(errors="replace"),
+                         re.MULTILINE)
+        if not flat:
+            return list(vectors)
+        inner = re.compile(r"(xarray)\.(x(?:cell|dummy)\d+)\.(\w+)")
+        return [inner.sub(r"\1.\2_\3", vector) for vector in vectors]
+
     def defines(self, cell):
         """True when the signoff netlist carries the cell, as a drawn block does."""
         pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE | re.MULTILINE)

@@ -40,3 +40,21 @@ def test_missing_netlist_fails(tmp_path):
     (tmp_path / "cells.spice").unlink()
     with pytest.raises(SimulationError):
         Setup(env)
+
+
+DRAWN = (".subckt sample_array SBUS COL S0\n"
+         "X1 xcell0_hold S0 SBUS AVSS sky130_fd_pr__nfet_01v8 w=5 l=0.15\n"
+         ".ends\n")
+
+
+def test_drawn_array_nodes_are_flattened(tmp_path):
+    setup = Setup(environment(tmp_path, DRAWN))
+    vectors = ["v(xcore.xarray.xcell15.hold)", "v(xarray.xdummy2.hold)", "v(xcore.sbus)"]
+    assert setup.nodes(vectors) == ["v(xcore.xarray.xcell15_hold)", "v(xarray.xdummy2_hold)",
+                                    "v(xcore.sbus)"]
+
+
+def test_schematic_array_nodes_are_kept(tmp_path):
+    setup = Setup(environment(tmp_path, ".subckt sample_cell SBUS S MUX COL AVSS\n.ends\n"))
+    vectors = ["v(xcore.xarray.xcell15.hold)", "v(xcore.sbus)"]
+    assert setup.nodes(vectors) == vectors

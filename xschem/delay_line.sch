@@ -395,11 +395,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 3320 500 0 0 {name=MP12[18:0] L=0.15 W=3 nf=2 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3300 500 0 0 {name=l161 lab=AVDD,AVDD,AVDD,RESAMPLE_B[15:0]}
+C {devices/lab_pin.sym} 3300 500 0 0 {name=l161 lab=ARM,ARM,ARM,RESAMPLE_B[15:0]}
 C {devices/lab_pin.sym} 3340 500 2 0 {name=l162 lab=AVDD}
 C {devices/lab_pin.sym} 3340 470 2 0 {name=l163 lab=AVDD}
 C {devices/lab_pin.sym} 3340 530 2 0 {name=l164 lab=SD[2:0],S[15:0]}
-T {re-sample path} 3260 420 0 0 0.2 0.2 {}
+T {re-sample path; the dummies join SBUS whenever ARM is low, so the cell reset and the park leave them at VREF} 3260 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3060 720 0 0 {name=MN11[18:0] L=0.15 W=6 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -413,7 +413,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3060 940 0 0 {name=MN12[18:0] L=0.15 W=6 nf=2 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3040 940 0 0 {name=l169 lab=AVDD,AVDD,AVDD,RESAMPLE_B[15:0]}
+C {devices/lab_pin.sym} 3040 940 0 0 {name=l169 lab=ARM,ARM,ARM,RESAMPLE_B[15:0]}
 C {devices/lab_pin.sym} 3080 940 2 0 {name=l170 lab=AVSS}
 C {devices/lab_pin.sym} 3080 910 2 0 {name=l171 lab=Y[18:0]}
 C {devices/lab_pin.sym} 3080 970 2 0 {name=l172 lab=AVSS}
