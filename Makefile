@@ -39,12 +39,12 @@ $(NETLIST)/%.spice: xschem/%.sch xschemrc
 
 # signoff sim exits non-zero while any row it touches is unmeasured (the model
 # row), so each target judges its run by the files that the run leaves.
-typ: netlist
+typ: netlist array
 	-signoff sim $(CONFIG) capture --corner tt --out $(SIM).typ
 	@echo "Range 1 at tt, schematic, reconstructed samples against the ring:"
 	@cat $(SIM).typ/spec/capture/tt/samples.txt
 
-corners: netlist
+corners: netlist array
 	-signoff sim $(CONFIG) capture capture_r2 strobe ota frontend readout --corner $(CORNERS) --out $(SIM).corners
 	@for corner in $(subst $(comma), ,$(CORNERS)); do \
 	    echo "Range 1 at $$corner, schematic:"; \
@@ -53,7 +53,7 @@ corners: netlist
 
 # Mismatch at tt with MC_SAMPLES fixed-seed samples (CI runs 8 inside signoff
 # run); doc/mismatch.md is generated here and committed.
-mc: netlist
+mc: netlist array
 	-signoff sim $(CONFIG) mismatch --corner tt --samples $(MC_SAMPLES) --out $(SIM).mc
 	@test -s $(SIM).mc/spec/values.csv || { echo "mismatch runs left no figures"; exit 1; }
 	@{ echo "# Mismatch over $(MC_SAMPLES) samples"; echo; \
@@ -90,7 +90,7 @@ ARRAY_GDS    := build/gds/sample_array.gds
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY   ?= $(PYTHON_EXE)
 
-.PHONY: array array-lvs array-png
+.PHONY: array array-lvs array-pex array-png
 
 array:
 	@mkdir -p $(dir $(ARRAY_GDS))
@@ -100,6 +100,13 @@ array:
 
 array-lvs: netlist array
 	signoff run $(ARRAY_CONFIG) --only drc,lvs
+
+# The capture bench at tt with the extracted array in the macro
+array-pex: netlist array
+	-signoff sim $(CONFIG) capture --corner tt --out $(SIM).pex
+	@test -s $(SIM).pex/spec/capture/tt/samples.txt || { echo "capture on the extracted array left no samples"; exit 1; }
+	@echo "Range 1 at tt, extracted array, reconstructed samples against the ring:"
+	@cat $(SIM).pex/spec/capture/tt/samples.txt
 
 array-png: array
 	$(KLAYOUT_PY) layout/sample_array_png.py $(ARRAY_GDS) doc/sample_array.png
