@@ -112,7 +112,11 @@ stand in signoff/pending.
        by 2.4 mV, 7 mV at the rail, which CDS cannot remove.
      - The drawn array replaces the schematic cell in the models
        configuration, with every hold node shielded from other strobes.
-     - Not built yet: the array layout is listed in signoff/pending.
+     - offset_after_cds, gain_spread and droop_last_cell are judged on the
+       extracted array in the models configuration; signoff/sample_array.toml
+       signs the drawn array off on its own (DRC, LVS, extraction and the
+       droop row). The extraction shows each hold node coupled only to its
+       own strobe, 0.077 fF.
    * - R10
      - serious
      - SAMPLE fell on the clock edge that closes the clamp, while the closing
@@ -183,7 +187,9 @@ stand in signoff/pending.
      - The array's own configuration needs the front end to refer droop to
        the rail.
      - Its deck includes the front end's netlists as plain files.
-     - Not built yet: the array configuration is listed in signoff/pending.
+     - benches/droop_array.sp in signoff/sample_array.toml, with the
+       attenuator, input buffer, bias, OTA and CDS stage netlists included as
+       plain files.
    * - R21
      - moderate
      - A fixed 2 pF load hides the kick of the ADC's capacitor, still holding
@@ -222,10 +228,15 @@ following table, and each has a note of its own.
        capacitors through refbus, is only 0.23 V at the end of cycle 0. Every
        cell is reset 212 mV below the final VREF at tt and 387 mV below at
        ss_cold.
-     - Open. The bias must settle before the cells are reset and before the
-       precharge ends.
-     - capture bench, cell_reset_offset_mv and vref_excursion_mv; listed in
-       signoff/pending.
+     - VREF is driven by a copy of the follower with its drain on AVDD, which
+       charges the hold capacitors within cycle 0, and the bias master is
+       larger so that VBP settles about 20 ns after VBN. The frontend bench
+       resets the cells within 0.003 mV of VREF at every corner and
+       crossing. In the whole macro they are still left 0.5 to 1.2 mV above
+       the settled VREF (capture benches, schematic front end).
+     - capture bench, cell_reset_offset_mv and vref_excursion_mv (now from
+       the last 20 ns of cycle 0); frontend bench, cell_reset_offset_mv; the
+       0.1 mV target in the whole macro is listed in signoff/pending.
    * - F3
      - serious
      - The strobe window is 10.39 ns at ss_cold, over the 9.6 ns limit, with
@@ -254,15 +265,43 @@ following table, and each has a note of its own.
        5 mV, and the gain spread 1.28 to 2.43 % against 1.5 %. Without
        mismatch, channels 0, 14 and 15 sit 8 to 9 mV away from the others,
        held on the capacitor at capture.
-     - Open. The first and last hold edges disturb SBUS differently from the
-       middle of the line.
+     - The offsets came from the opening cells' charge. Every cell that opens
+       during the capture shares its charge with SBUS, and with the cells
+       reset about 0.2 V below VREF (F2) and the dummies never reset (F8)
+       that kick reached the cells that held next. With F2 and F8 mended the
+       quiet channels lie within -3.7 to +3.5 mV without mismatch (capture
+       bench at tt, extracted array), and within 4.0 mV of the mean in two
+       mismatch samples. The gain spread remains (F9).
      - mismatch bench, offset_after_cds_mv, offset_before_cds_mv and
-       gain_spread_pct; listed in signoff/pending.
+       gain_spread_pct.
+   * - F8
+     - serious
+     - The three dummy cells had no reset path, so they opened during the
+       capture with whatever their capacitors held (0 V after power-up) and
+       pulled SBUS down just before cells 14 and 15 held, which sat 22 to
+       30 mV (at the rail) below the others.
+     - The dummy strobes are ORed with the inverse of ARM, so the dummies
+       join SBUS in the cell reset and from the park on, and start every
+       capture at VREF.
+     - mismatch bench, offset_14_mv and offset_15_mv.
+   * - F9
+     - serious
+     - With mismatch the 16 hold intervals scatter by about 40 ps rms (399 to
+       528 ps in one sample at tt). A cell that opens draws charge from SBUS
+       for a few hundred picoseconds, in proportion to the signal, so the
+       SBUS level at the next hold edge depends on the time since the last
+       opening, and the scatter becomes a gain spread of 1.8 to 3.8 % against
+       1.5 %.
+     - Open: the delay line's starved stages must match to about 10 ps.
+     - mismatch bench, gain_spread_pct; listed in signoff/pending.
    * - F7
      - moderate
      - The quiet SBUS level is 161 mV below VREF on range 2 at ss_cold and
        52 mV above it on range 1 at ff_hot, against 25 mV.
-     - Open. The precharge must charge N1 with Cr2 within the pulse, and the
-       replica must copy the follower's drain voltage and current density.
-     - capture and capture_r2 benches, quiet_sbus_offset_mv; listed in
-       signoff/pending.
+     - The precharge level comes from a leg that is an exact copy of the
+       VREF follower's gate leg, so the drain-voltage error of the diode is
+       common and cancels, and the precharge switch is a W=4 NMOS with an
+       8/0.35 low-threshold PMOS. The quiet level is 3 to 8 mV above VREF on
+       both ranges at every corner and crossing (frontend bench, schematic).
+     - capture and capture_r2 benches, quiet_sbus_offset_mv; frontend bench
+       at the crossings (doc/crossings.md).
