@@ -9,6 +9,7 @@ set switch_w      5.0
 set switch_l      0.15
 set follower_w    3.0
 set follower_l    0.35
+set park_w        3.3
 set mux_w         1.0
 set mux_l         0.15
 set hold_side     12.2
@@ -112,6 +113,7 @@ proc terminals {polarity w l} {
 # ------------------------------------------------------------------------------
 set switch_def   [device nfet_01v8 switch w $switch_w l $switch_l nf 1 topc 0 viagl 100]
 set follower_def [device pfet_01v8_lvt follower w $follower_w l $follower_l nf 1 topc 0 viagt 100]
+set park_def     [device pfet_01v8_lvt park w $park_w l $follower_l nf 1 topc 0 viagt 100]
 set mux_def      [device nfet_01v8 mux w $mux_w l $mux_l nf 1 topc 0 viagr 100]
 set hold_def     [device cap_mim_m3_1 hold w $hold_side l $hold_side]
 set refbus_def   [device nfet_01v8 refbus w $refbus_w l $refbus_l nf 1 topc 0 viagl 100]
@@ -119,6 +121,7 @@ set source_def   [device pfet_01v8 source w $source_w l $source_l nf $source_nf 
 
 set sw  [terminals n $switch_w $switch_l]
 set fol [terminals p $follower_w $follower_l]
+set pk  [terminals p $park_w $follower_l]
 set mx  [terminals n $mux_w $mux_l]
 set rb  [terminals n $refbus_w $refbus_l]
 
@@ -140,9 +143,17 @@ set jog_y       {8.7 9.0}
 # that LVS drops it as a shorted dummy) or reference (refbus switch, park
 # follower and park switch, with VREF in place of the hold node).
 proc column {x0 kind gate mux} {
-    global sw rb fol mx switch_def refbus_def follower_def mux_def hold_def
+    global sw rb fol pk mx switch_def refbus_def follower_def park_def mux_def hold_def
     global switch_x follower_x mux_x sbus_tap_x hold_tap_x vref_tap_x jog_y
     global col_bus sbus_bus stack_y cap_y plate device_y pitch
+
+    # the park follower is wider than a cell's, see the park sizing in the schematic
+    set f $fol
+    set follower $follower_def
+    if {$kind eq "reference"} {
+        set f $pk
+        set follower $park_def
+    }
 
     set sx [expr {$x0 + $switch_x}]
     set fx [expr {$x0 + $follower_x}]
@@ -158,7 +169,7 @@ proc column {x0 kind gate mux} {
         place $switch_def $sx $sy
         place $hold_def [expr {$x0 + $pitch / 2}] $cap_y
     }
-    place $follower_def $fx $fy
+    place $follower $fx $fy
     place $mux_def $mxx $my
 
     # AVSS shield on the column edge, tied to the capacitor plate
@@ -191,7 +202,7 @@ proc column {x0 kind gate mux} {
     }
 
     # Hold node: switch stripe, follower gate, capacitor top plate
-    set fpad [dict get $fol pad]
+    set fpad [dict get $f pad]
     if {$kind eq "reference"} {
         port_label VREF m1 [expr {$x0 + $vref_tap_x - 0.15}] 0 [expr {$x0 + $vref_tap_x + 0.15}] [expr {$fy + [lindex $fpad 1]}]
     } else {
@@ -206,21 +217,21 @@ proc column {x0 kind gate mux} {
     if {$kind eq "leading"} {
         # top plate onto the AVSS strip beside it, follower gate onto COL
         rect m4 [expr {$x0 + $pitch / 2 + 5.0}] [expr {$cap_y - 3.0}] [expr {$x0 + $pitch / 2 + 6.7}] [expr {$cap_y + 3.0}]
-        rect m1 [expr {$fx - [dict get $fol outer]}] [expr {$fy + [lindex $fpad 0]}] [expr {$fx - 0.1}] [expr {$fy + [dict get $fol low] + 0.3}]
+        rect m1 [expr {$fx - [dict get $f outer]}] [expr {$fy + [lindex $fpad 0]}] [expr {$fx - 0.1}] [expr {$fy + [dict get $f low] + 0.3}]
     } else {
-        rect m1 [expr {$sx + $in}] [expr {$fy + [lindex $fpad 0]}] [expr {$fx + [dict get $fol pad_x]}] [expr {$fy + [lindex $fpad 1]}]
+        rect m1 [expr {$sx + $in}] [expr {$fy + [lindex $fpad 0]}] [expr {$fx + [dict get $f pad_x]}] [expr {$fy + [lindex $fpad 1]}]
     }
 
     # Follower: COL on the left stripe and the well ring, drain on the right
-    set ftop [dict get $fol top]
-    set fhigh [expr {$fy + [dict get $fol high]}]
-    rect m1 [expr {$fx - [dict get $fol outer]}] $fhigh [expr {$fx - [dict get $fol inner]}] [expr {$fy + [lindex $ftop 1]}]
+    set ftop [dict get $f top]
+    set fhigh [expr {$fy + [dict get $f high]}]
+    rect m1 [expr {$fx - [dict get $f outer]}] $fhigh [expr {$fx - [dict get $f inner]}] [expr {$fy + [lindex $ftop 1]}]
     rect m1 [expr {$fx - 0.45}] [expr {$fy + [lindex $ftop 0]}] [expr {$fx - 0.05}] [expr {[lindex $col_bus 0] + 0.6}]
     via via1 [expr {$fx - 0.25}] [expr {[lindex $col_bus 0] + 0.35}]
     if {$kind eq "leading"} {
-        rect m1 [expr {$fx + [dict get $fol inner]}] $fhigh [expr {$fx + [dict get $fol outer]}] [expr {$fy + [lindex $ftop 1]}]
+        rect m1 [expr {$fx + [dict get $f inner]}] $fhigh [expr {$fx + [dict get $f outer]}] [expr {$fy + [lindex $ftop 1]}]
     } else {
-        rect m1 [expr {$fx + [dict get $fol inner]}] [expr {$my - 0.15}] [expr {$mxx - [dict get $mx inner]}] [expr {$my + 0.15}]
+        rect m1 [expr {$fx + [dict get $f inner]}] [expr {$my - 0.15}] [expr {$mxx - [dict get $mx inner]}] [expr {$my + 0.15}]
     }
 
     # Mux switch: gate from the bottom, source and ring on AVSS

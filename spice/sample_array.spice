@@ -51,9 +51,11 @@ xcolsrc  COL   VBP    AVDD AVDD sky130_fd_pr__pfet_01v8      W=16 L=1    nf=1 ad
 * ------------------------------------------------------------------------------
 * Park follower
 * ------------------------------------------------------------------------------
-* A copy of the cell follower with its gate at VREF, so COL rests at a quiet cell's read level.
-xpark    PDRAIN VREF  COL  COL  sky130_fd_pr__pfet_01v8_lvt  W=3  L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* same sizes as the cell follower and its mux switch
+* Gate at VREF, and 10 % wider than the cell follower, so COL rests at the level
+* of a re-sampled cell (VREF less the 12 to 15 mV re-sample pedestal). The idle
+* hold nodes then see no COL step when the first read starts.
+xpark    PDRAIN VREF  COL  COL  sky130_fd_pr__pfet_01v8_lvt  W=3.3 L=0.35 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+* same size as the cell's mux switch
 xparksw  PDRAIN PARK  AVSS AVSS sky130_fd_pr__nfet_01v8      W=1  L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends sample_array
