@@ -294,6 +294,16 @@ following table, and each has a note of its own.
        1.5 %.
      - Open: the delay line's starved stages must match to about 10 ps.
      - mismatch bench, gain_spread_pct; listed in signoff/pending.
+   * - F10
+     - serious
+     - With the extracted array, the droop of the last cell was 5.20 mV on
+       range 2 at ff_hot against 5 mV. The park follower held COL 15 mV above
+       the level of a re-sampled cell, so the first read stepped COL and every
+       idle hold node followed by about 3 % of the step.
+     - The park follower is 3.3 um wide, so COL rests at a re-sampled cell's
+       level. The droop is then 2.44 mV (droop bench at ff_hot, extracted
+       array).
+     - droop bench in both configurations, last_cell_mv.
    * - F7
      - moderate
      - The quiet SBUS level is 161 mV below VREF on range 2 at ss_cold and
