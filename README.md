@@ -51,34 +51,38 @@ The sources are laid out as follows.
 
 ## 2. Results
 
-Every figure below was made by `signoff run signoff/bucket_scope.toml` on the
-schematic netlists (no layout is drawn yet), with the bench named, at the
-corner named. ss_cold is ss at 1.62 V and -20 C, ff_hot is ff at 1.98 V and
-85 C. The mismatch figures are the worst of 8 fixed-seed samples at tt.
+Every figure below was made by `signoff run signoff/bucket_scope.toml` with
+the bench named, at the corner named. The sampler array is simulated as
+extracted from its Magic layout (capacitance only), and every other block from
+its schematic. ss_cold is ss at 1.62 V and -20 C, ff_hot is ff at 1.98 V and
+85 C. The mismatch figures are the worst of 8 fixed-seed samples at tt, with
+the least in parentheses.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |-----|-------|----|---------|--------|-------|--------|
-| capture error, range 1 | ≤ 10 mV rms | 2.04 | 4.64 | 1.67 | capture | met, schematic |
-| capture error, range 2 (stretch) | ≤ 7.5 mV rms | 3.31 | 7.77 | 4.87 | capture_r2 | missed at ss_cold, schematic |
-| offset after CDS | ≤ 5 mV | 19.5 (7.1 to 19.5) | | | mismatch | missed, schematic |
-| offset before CDS (reported) | | 62.6 (31 to 63) | | | mismatch | schematic |
-| gain spread | ≤ 1.5 % | 2.43 (1.28 to 2.43) | | | mismatch | missed, schematic |
-| strobe window | 6.4 to 9.6 ns | 8.09 | 10.39 | 9.41 | strobe | missed at ss_cold, schematic |
-| droop of the last cell, worse range | ≤ 5 mV | | | 2.82 | droop | met, schematic |
-| average supply current | ≤ 1 mA | 0.382 | | | capture | met, schematic |
-| peak supply current (reported) | | 11.0 mA | | | capture | schematic |
-| OTA phase margin | ≥ 60 deg | 79.4 | 87.8 | 68.4 | ota | met, schematic |
-| model against transistors | ≤ 3 mV rms | | | | | model not built |
-| sequencer bench, reset, slack, routing | | | | | | not built |
+RESULTS_TABLE
 
-The specification binds offset after CDS, gain spread and droop on the
-extracted array. The array is not drawn yet, so these figures come from the
-schematic array and the rows stand open in signoff/pending until the extracted
-array replaces it. Open rows and parts are listed there with their reasons, and
+Open rows and parts are listed in signoff/pending with their reasons, and
 doc/design_review.rst keeps the review findings with the runs that cover them.
+The block benches at the crossings of process, supply, temperature and the
+passives are recorded in doc/crossings.md (`make crossings`, schematic).
 
 `make typ` prints the 16 reconstructed samples of the range 1 ring (first peak
 200 mV, 100 MHz, 10 ns decay) against the stimulus.
+
+### 2.1 Sampler array layout
+
+The sampler array is drawn by one Magic script, layout/sample_array.tcl, from
+the PDK's device generators. Its 16 cells, a leading and three trailing dummy
+columns, the refbus switch, the park follower and the COL source sit in one
+row at a 15 um pitch, 11,373 um2 in all. Each hold node couples to its own
+strobe only (0.077 fF in the extraction), and every follower has its own
+n-well on COL. The array has its own configuration, signoff/sample_array.toml,
+whose run passes DRC, LVS, extraction, the planted n-well fault and the
+droop row with the schematic front end driving SBUS
+(`signoff run signoff/sample_array.toml`: SIGNOFF PASS).
+
+![Sampler array layout](doc/sample_array.png)
 
 ## 3. Getting started
 
@@ -97,13 +101,19 @@ The Makefile has the following targets.
 |-----------|--------|
 | setup     | installs the Python packages of requirements.txt |
 | netlist   | netlists every schematic into build/netlist |
+| array     | draws the sampler array with Magic into build/gds/sample_array.gds |
 | typ       | capture bench at tt, then the reconstructed samples against the ring |
 | corners   | capture, capture_r2, strobe, ota, frontend and readout benches at tt, ss_cold and ff_hot |
-| mc        | mismatch bench over MC_SAMPLES fixed-seed samples (default 8) |
+| mc        | mismatch bench at tt over MC_SAMPLES fixed-seed samples (default 64), recorded in doc/mismatch.md |
+| crossings | strobe, ota, frontend and readout benches at the crossings, recorded in doc/crossings.md |
+| array-lvs | DRC and LVS of the drawn array (`signoff run signoff/sample_array.toml --only drc,lvs`) |
+| array-pex | capture bench at tt with the extracted array in the macro |
+| array-png | the layout picture doc/sample_array.png |
 | test      | the tests of the measurement and reconstruction code |
 
-CI runs `.ci/run`, which netlists every schematic, runs `make setup test`,
-runs `signoff run signoff/bucket_scope.toml` whole and prints signoff/pending.
+CI runs `.ci/run`, which netlists every schematic, draws the array, runs
+`make setup test`, runs `signoff run` whole on signoff/bucket_scope.toml and
+on signoff/sample_array.toml, and prints signoff/pending.
 
 ## 4. Tools
 
@@ -111,17 +121,16 @@ The project needs the sign-off command `signoff`, which judges every row
 against the locked limits. Only a run whose last line is SIGNOFF PASS is
 signed off. A run that ends in SIGNOFF OPEN has every failure listed in
 signoff/pending, and the macro is not signed off. The current verdict is
-SIGNOFF OPEN.
+SIGNOFF OPEN for signoff/bucket_scope.toml and SIGNOFF PASS for the drawn
+array's own configuration, signoff/sample_array.toml.
 
 It also needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation
-(d_cosim, ivlng), xschem, Icarus Verilog, the SKY130 PDK under $PDK_ROOT, and
-Python 3 with NumPy and pytest.
+(d_cosim, ivlng), xschem, Icarus Verilog, Magic, netgen and KLayout, the
+SKY130 PDK under $PDK_ROOT, and Python 3 with NumPy and pytest.
 
 ## 5. Simulation time
 
-One whole-macro transient of 8.7 us at tt took 97 s of CPU time on one thread
-(ngspice's own count, quiet run of the capture bench, schematic). The capture
-bench, with its two whole-macro runs and two block runs, takes about 3 minutes.
-The whole `signoff run` took 11 minutes 44 seconds on 8 cores, 81 CPU-minutes
-in all, of which the 16 whole-macro runs of the mismatch bench take the
-largest part.
+One whole-macro transient of 8.7 us at tt, with the extracted array, took
+82.5 s of user CPU time on one thread (`/usr/bin/time` of the quiet run of the
+capture bench). The capture bench, with its two whole-macro runs and two block
+runs, takes about 4 minutes. CI_TIME_LINE
