@@ -2,6 +2,8 @@
 * readout.sp  Array read through the CDS stage
 * ==============================================================================
 .include ../spice/sample_array.spice
+* The single leakage cell is the schematic cell, also where the array is drawn.
+.include ../build/netlist/sample_cell.spice
 .option num_threads=1
 
 * ------------------------------------------------------------------------------
