@@ -112,6 +112,13 @@ let interval_ps = 1e12*interval
 let slope = (mean(cell*hold) - mean(cell)*mean(hold))/(mean(cell*cell) - mean(cell)^2)
 let offset = mean(hold) - slope*mean(cell)
 let interval_dev_ps = 1e12*vecmax(abs(hold - offset - slope*cell))
+let gap = vector(15)
+let k = 0
+while k < 15
+  let gap[k] = hold[k + 1] - hold[k]
+  let k = k + 1
+end
+let interval_rms_ps = 1e12*sqrt(mean((gap - mean(gap))^2))
 let t_first_ns = 1e9*(hold[0] - tfire)
 let track_min_ns = 1e9*vecmin(track)
 let track_max_ns = 1e9*vecmax(track)
@@ -119,6 +126,7 @@ let hold_fall_ps = 1e12*vecmax(fall)
 echo "window_ns = $&window_ns"
 echo "interval_ps = $&interval_ps"
 echo "interval_dev_ps = $&interval_dev_ps"
+echo "interval_rms_ps = $&interval_rms_ps"
 echo "t_first_ns = $&t_first_ns"
 echo "track_min_ns = $&track_min_ns"
 echo "track_max_ns = $&track_max_ns"
