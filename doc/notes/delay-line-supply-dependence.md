@@ -29,9 +29,10 @@ NAME`.
 | ff_rc_high  | ff      | 27       | 1.80     | high     | 7.74      | -3.3 %  |
 | ss_rc_low   | ss      | 27       | 1.80     | low      | 8.90      | +11.2 % |
 
-Only tt and ff_hot_low are inside ± 12 %. The line has no passive whose value
-matters (the 1 fF and 50 fF wire estimates are fixed), so the spread between
-ff_rc_high and ss_rc_low is the transistors alone.
+Of the three corners only tt is inside ± 12 %, and the four crossings are
+inside it. The line has no passive whose value matters (the 1 fF and 50 fF
+wire estimates are fixed), so the spread between ff_rc_high and ss_rc_low is
+the transistors alone.
 
 Internal nodes of tap 10, probed in a copy of the strobe bench, show where the
 time goes. A falls at about I/C from AVDD, and the next inverter only starts to
@@ -58,8 +59,12 @@ and not monotonic (518, 505 and 533 ps at 1.62, 1.80 and 1.98 V).
 
 ## 3. Fix
 
-The fix is open. The following changes were each run on a ten-tap copy of the
-line with the real bias block at the seven runs of the table above, and none
+The fix is open after two attempts. The line in the schematic is still the
+one described in section 1.
+
+### 3.1 Attempt 1
+
+The following changes were each run on a ten-tap copy of the line with the real bias block at the seven runs of the table above, and none
 brings ss_cold within ± 12 %:
 
 - twice the nfet or twice the pfet starver current (ss_cold +36 % and +35 % against tt)
@@ -74,3 +79,96 @@ positive feedback whose trip is set by a device at its zero-temperature-coeffici
 current density. Either must be checked at all seven runs, with the window
 between 7.04 and 8.96 ns, the hold-edge fall under 60 ps and the armed current
 under about 0.2 mA.
+
+### 3.2 Attempt 2
+
+The strobe bench was run again with the sampler array as extracted and the
+delay line from its schematic, and it now also prints interval_rms_ps, the rms
+deviation of the 15 hold-to-hold intervals from their mean. The runs were
+`signoff sim signoff/bucket_scope.toml strobe --corner NAME` and, for
+mismatch, `--corner tt --samples 4`. The following table gives the figures of
+the present line.
+
+| Run           | window_ns    | interval_ps    | interval_dev_ps | interval_rms_ps | hold_fall_ps |
+|---------------|--------------|----------------|-----------------|-----------------|--------------|
+| tt            | 8.13         | 508.1          | 7.0             | 1.5             | 32.3         |
+| ss_cold       | 10.45        | 653.4          | 4.7             | not printed     | 39.9         |
+| ff_hot        | 9.45         | 590.6          | 12.0            | not printed     | 32.4         |
+| tt, 4 samples | 8.15 to 8.57 | 509.3 to 535.4 | 32.6 to 51.4    | 16.7 to 38.8    | 32.7 to 32.9 |
+
+The ss_cold and ff_hot runs were made before the figure interval_rms_ps was
+added. At tt the armed current is 41.7 uA and the idle current 0.03 uA.
+
+The interval scatter comes mostly from the minimum switches, whose threshold
+sets part of every interval. The kit's mismatch at these sizes was measured on
+30 diode-connected copies of each device at 10 uA (DC operating point, tt,
+27 C, one seed), as the following table shows.
+
+| Device    | W (um) | L (um) | sigma of Vgs |
+|-----------|--------|--------|--------------|
+| nfet_01v8 | 0.42   | 0.15   | 46.7 mV      |
+| pfet_01v8 | 0.84   | 0.15   | 10.2 mV      |
+| nfet_01v8 | 1.15   | 1      | 5.2 mV       |
+| pfet_01v8 | 4.5    | 1      | 2.8 mV       |
+| nfet_01v8 | 2      | 0.5    | 3.8 mV       |
+| nfet_01v8 | 4      | 1      | 1.5 mV       |
+
+The minimum nfet switches MN2 and MN4 are the likely main cause of the present
+17 to 39 ps, although their share was not separated by simulation. A stage
+whose timing rests only on devices of L = 0.5 um or more is needed for 10 ps
+rms.
+
+The redesign aimed at a trip voltage that does not move with process and
+temperature. An nfet_01v8 biased near its zero-temperature-coefficient current
+density has a gate-source voltage that stays within about 3 % over the seven
+runs of section 2. The following table gives the spread of Vgs about its tt
+value over those runs (W=2 um, DC operating point of a diode fed from an ideal
+current).
+
+| L (um) | Density (uA/um) | Vgs at tt | Lowest run | Highest run |
+|--------|-----------------|-----------|------------|-------------|
+| 0.5    | 10              | 0.825 V   | -4.8 %     | +4.6 %      |
+| 0.5    | 25              | 0.952 V   | -3.0 %     | +2.9 %      |
+| 1      | 10              | 0.872 V   | -3.1 %     | +3.0 %      |
+| 1      | 15              | 0.939 V   | -2.5 %     | +3.2 %      |
+
+With such a detector the interval is C·Vgs/I with I mirrored from IBIAS, and
+the MOS capacitance of the ramp node falls by 3.5 % at ss (thicker oxide)
+where Vgs rises by about 3 %, so the product should hold within a few percent.
+Each candidate tap was one ramp node A reset to AVSS, charged by a pfet starver
+on VBP_L through a pfet switch, with an nfet gate capacitor (W=3 L=1), an nfet
+detector (W=2 L=0.5) on A against a switched 24 uA pfet load on node B, and an
+inverter from B to the tap. The candidates were run as a copy of the whole line
+in a reduced testbench (bias block and receivers as in the strobe bench, 12 fF
+on each strobe output, schematic netlists). Every candidate failed, for the
+following reasons.
+
+- With the starver between the switch and A, the starver's channel charge (W=12 L=1) is drawn from A when its source rises at switch-on, so A fell to -0.55 V at tt and each tap took 1.3 to 1.6 ns.
+- With the switch next to A, the starver's drain node (about 9 fF) rests at AVDD and its charge is shared with A, so the head start of the ramp grows with AVDD. A cascode whose gate is on VBP_L leaves only 0.17 V across the starver at ss_cold, where it falls into triode.
+- With the cascode gate on its own line (an lvt pfet diode, W=0.42 L=1, at 20 uA), the ramp from 0.2 to 0.9 V still takes 133 ps at ff_hot and 231 ps at ff_hot_low. The cause of this supply dependence was not isolated.
+- A regenerative detector, a pfet diode on the detector drain mirrored back into A, did not regenerate. B fell only 0.35 V, and the inverter on A set the trip at about 1.0 V.
+
+The detector itself behaved as intended. The time from A at 0.9 V to B at
+mid-supply stayed between 169 and 200 ps over the runs below. The following
+table gives the last candidate's interval, from the reduced testbench.
+
+| Run        | interval_ps | vs tt   |
+|------------|-------------|---------|
+| tt         | 558         |         |
+| ss_cold    | 831         | +49 %   |
+| ff_hot     | 435         | -22 %   |
+| ff_hot_low | 589         | +6 %    |
+
+This is a wider spread than that of the present line, so the schematic was
+left unchanged, and strobe_window still fails at ss_cold with 10.45 ns against
+at most 9.6 ns. The ± 12 % goal is met only at tt. The crossings were not run
+again, because the line did not change, and the figures of section 2 stand.
+The planted fault faults/starving_mirror.patch still applies to the unchanged
+schematic. Applied to a copy, it gives a window of 4.89 ns at tt and 6.91 ns
+at ss_cold (strobe bench, delay line from the patched schematic), so
+strobe_window fails.
+
+A working line still needs a ramp whose start does not depend on AVDD and
+which reaches about 1 V at 1.62 V with its starver saturated. The detector
+above can be kept, and every switch whose threshold enters the interval must
+have L = 0.5 um or more for the matching.
