@@ -64,8 +64,9 @@ one described in section 1.
 
 ### 3.1 Attempt 1
 
-The following changes were each run on a ten-tap copy of the line with the real bias block at the seven runs of the table above, and none
-brings ss_cold within ± 12 %:
+The following changes were each run on a ten-tap copy of the line with the
+real bias block at the seven runs of the table above, and none brings ss_cold
+within ± 12 %:
 
 - twice the nfet or twice the pfet starver current (ss_cold +36 % and +35 % against tt)
 - a resistor current that tracks AVDD, into VBN_L or out of VBP_L (ss_cold +37 % and +35 %), because it is smallest at 1.62 V where the line is already slowest
