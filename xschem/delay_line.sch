@@ -173,7 +173,7 @@ C {devices/parax_cap.sym} 2720 140 0 0 {name=C5 gnd=AVSS value=40f m=1}
 C {devices/lab_pin.sym} 2720 130 2 0 {name=l65 lab=ARM}
 T {22 taps, bit j of each bus is tap j-3; TAP[3] to TAP[18] are taps 0 to 15} 340 340 0 0 0.3 0.3 {}
 T {first starved inverter, output A} 340 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=MP1[21:0] L=1 W=4.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=MP1[21:0] L=1 W=9.8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -181,8 +181,8 @@ C {devices/lab_pin.sym} 380 500 0 0 {name=l66 lab=VBP_L}
 C {devices/lab_pin.sym} 420 500 2 0 {name=l67 lab=AVDD}
 C {devices/lab_pin.sym} 420 470 2 0 {name=l68 lab=AVDD}
 C {devices/lab_pin.sym} 420 530 2 0 {name=l69 lab=PA[21:0]}
-T {starver, sets the rise time} 340 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 720 0 0 {name=MP2[21:0] L=0.15 W=0.84 nf=1 mult=1
+T {starver, sets the rise time; sized with the switch load for 500 ps} 340 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 720 0 0 {name=MP2[21:0] L=0.25 W=1.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -190,8 +190,8 @@ C {devices/lab_pin.sym} 380 720 0 0 {name=l70 lab=TAP[20:0],FIRE}
 C {devices/lab_pin.sym} 420 720 2 0 {name=l71 lab=AVDD}
 C {devices/lab_pin.sym} 420 690 2 0 {name=l72 lab=PA[21:0]}
 C {devices/lab_pin.sym} 420 750 2 0 {name=l73 lab=A[21:0]}
-T {minimum switch} 340 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 940 0 0 {name=MN2[21:0] L=0.15 W=0.42 nf=1 mult=1
+T {switch, L=0.25 so the thresholds that set each interval match} 340 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 940 0 0 {name=MN2[21:0] L=0.25 W=0.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -199,8 +199,8 @@ C {devices/lab_pin.sym} 380 940 0 0 {name=l74 lab=TAP[20:0],FIRE}
 C {devices/lab_pin.sym} 420 940 2 0 {name=l75 lab=AVSS}
 C {devices/lab_pin.sym} 420 910 2 0 {name=l76 lab=A[21:0]}
 C {devices/lab_pin.sym} 420 970 2 0 {name=l77 lab=NA[21:0]}
-T {minimum switch} 340 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1160 0 0 {name=MN1[21:0] L=1 W=1.15 nf=1 mult=1
+T {switch, L=0.25 so the thresholds that set each interval match} 340 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1160 0 0 {name=MN1[21:0] L=1 W=2.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -218,7 +218,7 @@ C {devices/lab_pin.sym} 680 720 2 0 {name=l83 lab=AVDD}
 C {devices/lab_pin.sym} 680 690 2 0 {name=l84 lab=AVDD}
 C {devices/lab_pin.sym} 680 750 2 0 {name=l85 lab=A[21:0]}
 T {reset high while disabled} 600 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 500 0 0 {name=MP3[21:0] L=1 W=4.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 920 500 0 0 {name=MP3[21:0] L=1 W=9.8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -226,8 +226,8 @@ C {devices/lab_pin.sym} 900 500 0 0 {name=l86 lab=VBP_L}
 C {devices/lab_pin.sym} 940 500 2 0 {name=l87 lab=AVDD}
 C {devices/lab_pin.sym} 940 470 2 0 {name=l88 lab=AVDD}
 C {devices/lab_pin.sym} 940 530 2 0 {name=l89 lab=PB[21:0]}
-T {starver, sets the rise time} 860 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 720 0 0 {name=MP4[21:0] L=0.15 W=0.84 nf=1 mult=1
+T {starver, sets the rise time; sized with the switch load for 500 ps} 860 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 720 0 0 {name=MP4[21:0] L=0.25 W=1.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -235,8 +235,8 @@ C {devices/lab_pin.sym} 900 720 0 0 {name=l90 lab=A[21:0]}
 C {devices/lab_pin.sym} 940 720 2 0 {name=l91 lab=AVDD}
 C {devices/lab_pin.sym} 940 690 2 0 {name=l92 lab=PB[21:0]}
 C {devices/lab_pin.sym} 940 750 2 0 {name=l93 lab=TAP[21:0]}
-T {minimum switch} 860 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 940 0 0 {name=MN4[21:0] L=0.15 W=0.42 nf=1 mult=1
+T {switch, L=0.25 so the thresholds that set each interval match} 860 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 940 0 0 {name=MN4[21:0] L=0.25 W=0.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -244,8 +244,8 @@ C {devices/lab_pin.sym} 900 940 0 0 {name=l94 lab=A[21:0]}
 C {devices/lab_pin.sym} 940 940 2 0 {name=l95 lab=AVSS}
 C {devices/lab_pin.sym} 940 910 2 0 {name=l96 lab=TAP[21:0]}
 C {devices/lab_pin.sym} 940 970 2 0 {name=l97 lab=NB[21:0]}
-T {minimum switch} 860 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 1160 0 0 {name=MN3[21:0] L=1 W=1.15 nf=1 mult=1
+T {switch, L=0.25 so the thresholds that set each interval match} 860 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1160 0 0 {name=MN3[21:0] L=1 W=2.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -263,7 +263,7 @@ C {devices/lab_pin.sym} 1200 940 2 0 {name=l103 lab=AVSS}
 C {devices/lab_pin.sym} 1200 910 2 0 {name=l104 lab=TAP[21:0]}
 C {devices/lab_pin.sym} 1200 970 2 0 {name=l105 lab=AVSS}
 T {reset low while disabled} 1120 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 500 0 0 {name=MP13 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1180 500 0 0 {name=MP13 L=0.25 W=1.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} 1200 500 2 0 {name=l107 lab=AVDD}
 C {devices/lab_pin.sym} 1200 470 2 0 {name=l108 lab=AVDD}
 C {devices/lab_pin.sym} 1200 530 2 0 {name=l109 lab=END}
 T {load of a next stage on tap 18} 1120 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 720 0 0 {name=MN13 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1180 720 0 0 {name=MN13 L=0.25 W=0.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -26,3 +26,24 @@ relative tolerance of 1e-4 and a 1 ns maximum step, the hold instants of cells
 differs by 2.4 mV rms. This is within the 10 mV of the capture rows, but not
 small against the 3 mV of the model agreement row, which will need the hold
 instants and the ring run at a tighter tolerance.
+
+## 4. Second failure and fix
+
+The same tolerance also falsified the channel offsets. In a quiet capture at
+tt (extracted array), channel 4 read 2.7 mV higher at OUT than the others,
+and channels 3 and 1 were off by 0.5 mV, all from the step taken across a clamp
+release. The same 3.4 us run gave the following OUT levels after the clamp
+release of channels 0 to 4 and the user CPU time for the run.
+
+| Options (KLU, trapezoidal, 5 ns maximum step) | OUT after release, channels 0 to 4 (V) | CPU (s) |
+|-----------------------------------------------|-----------------------------------------|---------|
+| bypass, reltol 1e-3                           | 0.8847 0.8847 0.8842 0.8848 0.8876      | 71.5    |
+| no bypass, reltol 1e-3                        | 0.8846 0.8846 0.8846 0.8846 0.8875      | 81.2    |
+| bypass, reltol 3e-4                           | 0.8846 0.8846 0.8846 0.8844 0.8856      | 74.1    |
+| bypass, reltol 1e-4                           | 0.8847 0.8846 0.8846 0.8846 0.8847      | 95.0    |
+| no bypass, reltol 1e-4                        | 0.8847 0.8847 0.8847 0.8847 0.8849      | 116.8   |
+
+The error belongs to the relative tolerance, not to device bypass, and it is
+as large as the 5 mV offset row allows and about 1.5 % of the 200 mV step of the
+gain spread row. The whole-macro runs and the chain run now use a relative
+tolerance of 1e-4 with bypass, about a third more CPU time.
