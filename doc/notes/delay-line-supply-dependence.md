@@ -59,8 +59,10 @@ and not monotonic (518, 505 and 533 ps at 1.62, 1.80 and 1.98 V).
 
 ## 3. Fix
 
-The fix is open after two attempts. The line in the schematic is still the
-one described in section 1.
+The strobe_window row is met after the third attempt, with about 4 % of
+margin at ss_cold and ff_hot. The design goal of 8 ns within 12 % is still
+missed at ss_cold, ff_hot and ff_rc_high, and the interval scatter under
+mismatch is still above 10 ps rms.
 
 ### 3.1 Attempt 1
 
@@ -173,3 +175,45 @@ A working line still needs a ramp whose start does not depend on AVDD and
 which reaches about 1 V at 1.62 V with its starver saturated. The detector
 above can be kept, and every switch whose threshold enters the interval must
 have L = 0.5 um or more for the matching.
+
+### 3.3 Attempt 3
+
+The switches of both starved inverters (MP2, MN2, MP4, MN4) went from the
+minimum size to L = 0.25 um at the same W/L ratio (pfet 1.4/0.25, nfet
+0.7/0.25), which makes their gate area 2.8 to 5.6 times larger, and the
+starvers went to W = 9.8 um (pfet) and 2.5 um (nfet) at L = 1 um to bring the
+interval back to about 460 ps at tt. The larger switch capacitance dominates
+the ramp nodes, so the charge shared with the starver nodes matters less and
+the line no longer slows down with AVDD (at ff and 85 C it is now 7.23 ns at
+1.62 V and 6.68 ns at 1.98 V). Longer starvers (L = 2 um, with their local
+diodes at L = 2 um too) were also tried, and they halved the window through
+more charge sharing, so they were not kept.
+
+The following table gives the strobe bench on the new line, delay line from
+its schematic. The corners were run with `signoff sim
+signoff/bucket_scope.toml strobe` (sampler array as extracted) and the
+crossings with `signoff sim benches/crossings.toml strobe` (schematic array).
+
+| Run           | window_ns    | vs 8 ns  | hold_fall_ps | shortest tracking (ns) |
+|---------------|--------------|----------|--------------|------------------------|
+| tt            | 7.36         | -8.0 %   | 31.8         | 1.22                   |
+| ss_cold       | 9.17         | +14.6 %  | 39.8         | 1.49                   |
+| ff_hot        | 6.68         | -16.5 %  | 30.2         | 1.12                   |
+| ff_hot_low    | 7.23         | -9.6 %   | 33.8         | 1.19                   |
+| ss_hot_high   | 7.10         | -11.3 %  | 34.2         | 1.15                   |
+| ff_rc_high    | 7.01         | -12.3 %  | 28.1         | 1.18                   |
+| ss_rc_low     | 7.76         | -3.0 %   | 34.8         | 1.26                   |
+| tt, 4 samples | 7.35 to 7.71 |          |              |                        |
+
+With mismatch (4 fixed-seed samples at tt) the rms scatter of the hold
+intervals is 10.0 to 22.9 ps, against 16.7 to 38.8 ps for the old line. The
+shortest tracking time is 8.2 tracking constants at ff_hot and 7.8 at
+ss_cold (readout bench, 137 and 190 ps), so the reset level left at the hold edge stays under 0.05 %, and the
+reconstruction takes each cell's opening instant and reset level in any case.
+The line's armed idle current is 42 uA at tt.
+
+What remains is the spread of the switch thresholds with process and
+temperature, about +/-15 % between ss_cold and ff_hot, which no change of the
+starver currents from IBIAS removes. The ±12 % goal needs a trip point that is
+set by a bias rather than by a threshold, as section 3.2 describes.
+

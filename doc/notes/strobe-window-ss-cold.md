@@ -37,22 +37,11 @@ switch's source-gate voltage at about 10 uA, which is 0.16 V higher at ss_cold
 than at tt, and by charge sharing on the starver nodes, so a bias current that
 only tracks AVDD makes ss_cold worse.
 
-With the sampler array as extracted, the strobe bench now gives 8.13 ns at tt,
-10.45 ns at ss_cold and 9.45 ns at ff_hot (`signoff sim
-signoff/bucket_scope.toml strobe`, delay line from its schematic). The row
-still fails at ss_cold by 0.85 ns, and ff_hot keeps 0.15 ns of margin. Of the
-three corners only tt lies within 8 ns ± 12 %, while the four crossings
-recorded in the first attempt (schematic array) lie within it, ss_rc_low by
-0.06 ns.
-
-The second attempt tried, in a copy of the line, a tap made of a ramp node
-charged from a pfet starver and detected by an nfet biased near its zero-
-temperature-coefficient current density, whose gate-source voltage stays within
-about 3 % over every corner and crossing. The detector held its delay within
-169 to 200 ps, but no arrangement of starver and switch gave a ramp that was
-independent of AVDD and still had headroom at 1.62 V. In a reduced testbench
-(bias block, receivers and 12 fF strobe loads, schematic) the best candidate's
-interval spread from -22 % at ff_hot to +49 % at ss_cold about tt, which is
-worse than the present line. The figures, the causes and what a working line
-still needs are in the note "Delay line dependence on supply, temperature and
-process", section 3. The row stays in signoff/pending.
+A third attempt used larger switches at L = 0.25 um and larger starvers, so that
+the switch capacitance dominates the ramp nodes and AVDD no longer slows the
+line. The strobe bench then gives 7.36 ns at tt, 9.17 ns at ss_cold and
+6.68 ns at ff_hot (`signoff sim signoff/bucket_scope.toml strobe`, extracted
+array), so the row is met at every corner with about 4 % of margin, and every
+crossing lies between 7.01 and 7.76 ns. The 12 % design goal is still missed
+at ss_cold and ff_hot. The figures and the earlier attempts are in the note
+"Delay line dependence on supply, temperature and process", section 3.
