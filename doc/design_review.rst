@@ -280,9 +280,12 @@ following table, and each has a note of its own.
        capture with whatever their capacitors held (0 V after power-up) and
        pulled SBUS down just before cells 14 and 15 held, which sat 22 to
        30 mV (at the rail) below the others.
-     - The dummy strobes are ORed with the inverse of ARM, so the dummies
-       join SBUS in the cell reset and from the park on, and start every
-       capture at VREF.
+     - The dummy strobes are ORed with RESAMPLE_0 and RESAMPLE_15 together,
+       which are both asserted only in the cell reset, so the dummies are
+       reset and released with the cells. A first fix that ORed them with the
+       inverse of ARM released them after the sink had started to pull SBUS
+       down, 35 mV below the cells, and cells 14 and 15 still sat 3 to 4 mV
+       low.
      - mismatch bench, offset_14_mv and offset_15_mv.
    * - F9
      - serious

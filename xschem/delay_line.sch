@@ -395,11 +395,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 3320 500 0 0 {name=MP12[18:0] L=0.15 W=3 nf=2 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3300 500 0 0 {name=l161 lab=ARM,ARM,ARM,RESAMPLE_B[15:0]}
+C {devices/lab_pin.sym} 3300 500 0 0 {name=l161 lab=RESAMPLE_B[0],RESAMPLE_B[0],RESAMPLE_B[0],RESAMPLE_B[15:0]}
 C {devices/lab_pin.sym} 3340 500 2 0 {name=l162 lab=AVDD}
 C {devices/lab_pin.sym} 3340 470 2 0 {name=l163 lab=AVDD}
-C {devices/lab_pin.sym} 3340 530 2 0 {name=l164 lab=SD[2:0],S[15:0]}
-T {re-sample path; the dummies join SBUS whenever ARM is low, so the cell reset and the park leave them at VREF} 3260 420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3340 530 2 0 {name=l164 lab=PD[2:0],S[15:0]}
+T {re-sample path} 3260 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3060 720 0 0 {name=MN11[18:0] L=0.15 W=6 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -413,8 +413,25 @@ C {sky130_fd_pr/nfet_01v8.sym} 3060 940 0 0 {name=MN12[18:0] L=0.15 W=6 nf=2 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3040 940 0 0 {name=l169 lab=ARM,ARM,ARM,RESAMPLE_B[15:0]}
+C {devices/lab_pin.sym} 3040 940 0 0 {name=l169 lab=RESAMPLE_B[0],RESAMPLE_B[0],RESAMPLE_B[0],RESAMPLE_B[15:0]}
 C {devices/lab_pin.sym} 3080 940 2 0 {name=l170 lab=AVSS}
 C {devices/lab_pin.sym} 3080 910 2 0 {name=l171 lab=Y[18:0]}
 C {devices/lab_pin.sym} 3080 970 2 0 {name=l172 lab=AVSS}
 T {same as MN11} 3000 860 0 0 0.2 0.2 {}
+T {dummy strobes: on only when RESAMPLE_0 and RESAMPLE_15 are both asserted, which happens in the cell reset alone, so the dummies are released with the cells} 3500 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3580 500 0 0 {name=MP14[2:0] L=0.15 W=3 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3560 500 0 0 {name=l904 lab=RESAMPLE_B[15],RESAMPLE_B[15],RESAMPLE_B[15]}
+C {devices/lab_pin.sym} 3600 470 2 0 {name=l905 lab=PD[2:0]}
+C {devices/lab_pin.sym} 3600 500 2 0 {name=l906 lab=AVDD}
+C {devices/lab_pin.sym} 3600 530 2 0 {name=l907 lab=SD[2:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 940 0 0 {name=MN14[2:0] L=0.15 W=6 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3560 940 0 0 {name=l908 lab=RESAMPLE_B[15],RESAMPLE_B[15],RESAMPLE_B[15]}
+C {devices/lab_pin.sym} 3600 910 2 0 {name=l909 lab=Y[18:16]}
+C {devices/lab_pin.sym} 3600 940 2 0 {name=l910 lab=AVSS}
+C {devices/lab_pin.sym} 3600 970 2 0 {name=l911 lab=AVSS}
