@@ -10,8 +10,9 @@ input ranges of ±250 mV and ±500 mV around the rail.
 ## 1. Design
 
 A two-range capacitive attenuator couples the rail onto N1, the gate of an NMOS
-source follower that drives the sampling bus SBUS. N1 is precharged one Vgs
-above VREF from a replica of the follower before each capture. A 16-tap
+source follower that drives the sampling bus SBUS. VREF is the source of a
+copy of the follower, and before each capture N1 is precharged to the gate
+level of a second copy, so that the follower puts SBUS back on VREF. A 16-tap
 current-starved delay line, with three lead-in and three trailing taps, opens
 each cell for three strobe intervals and closes the 16 cells 500 ps apart. Each
 cell holds the bus on a 0.3 pF MIM capacitor and is read by its own PMOS
@@ -26,7 +27,7 @@ VPROBE ─ Ctop ─┬─ N1 ─[NMOS follower]─ SBUS ─┬─ cell 0 … cel
                └─ Cr2 ─[range switch]─ AVSS   └─ refbus switch ─ VREF
 COL ─ C1 ─┬─[two-stage Miller OTA]─┬─ OUT ─ ADC (2 pF)
           └──── C2, clamp ─────────┘
-IBIAS ─ bias: mirrors, replica leg (VREF, precharge level), VCM
+IBIAS ─ bias: mirrors, follower copies (VREF, precharge level), VCM
 FIRE ─ delay line: lead-in taps, taps 0 … 15, trailing taps ─ strobes S0 … S15, SD0 … SD2
 CLK, RST_N, START, RANGE ─ sequencer (sky130_fd_sc_hd) ─ SAMPLE, BUSY and the core lines
 ```
