@@ -40,7 +40,31 @@ raised it to 3.1 %, alternating between odd and even cells.
 
 ## 3. Fix
 
-Not fixed in the first cut. The disturbance of SBUS at the first and last hold
-edges points at the lead-in and trailing strobes, whose switching pattern
-differs from the middle of the line. The offset_after_cds and gain_spread rows
-stand in signoff/pending with these figures.
+The offsets and the gain spread were attacked in four steps, each run with the
+mismatch bench at tt on the extracted array (three fixed-seed samples unless
+stated).
+
+1. Cells reset to VREF. With the VREF follower copy in the bias block the
+   cells start the capture at VREF, so the opening kicks no longer carry the
+   0.2 V reset error. Channels 0 to 13 then lay within 2 mV of each other,
+   but channels 14 and 15 fell 22 to 30 mV low (schematic array, two samples).
+2. Dummies reset with the cells. The dummy cells had no reset path (finding
+   F8). They are now closed together with the cells at the end of the cell
+   reset, on RESAMPLE_0 and RESAMPLE_15 together. A first version that used
+   the inverse of ARM released them 35 mV low, after the sink had started.
+3. Hold intervals matched. The delay line's switches went to L = 0.25 um,
+   which cut the rms scatter of the hold intervals under mismatch from 17 to
+   39 ps to 10 to 23 ps (strobe bench, four samples).
+4. Tolerance. The whole-macro runs moved from a relative tolerance of 1e-3 to
+   1e-4, which removed errors of up to 3 mV at OUT on single clamp releases
+   (see the note on whole-macro transient time).
+
+After these steps the offset after CDS is 2.8 to 3.6 mV and the gain spread
+1.42 to 1.93 %, against 5 mV and 1.5 %. Channel 0 holds about 1 % more gain
+than the mean of the others in every sample, and the spread of channels 1 to
+15 alone is 0.6 to 1.2 %. Before cell 0's hold edge no cell closes, because the
+lead-in taps only open cells, while every later cell sees its neighbour close
+one interval before its own hold edge, and that closing injects a charge that
+scales with the signal. A leading dummy cell that closes on the last lead-in
+tap would give cell 0 the same history; it is not built, and the gain_spread
+row stays in signoff/pending with these figures.
