@@ -165,7 +165,8 @@ stand in signoff/pending.
      - The delay line's window grows with AVDD at a fixed current, 9.54 ns at
        ff_hot.
      - Window designed to 12 % with the AVDD dependence removed.
-     - strobe bench, window_ns. Still open: 10.39 ns at ss_cold (finding F3).
+     - strobe bench, window_ns at every corner and crossing. The row is met
+       (finding F3); the 12 % goal is not.
    * - R17
      - moderate
      - A 6.4 ns window ends before the ring's first trough.
@@ -241,9 +242,12 @@ following table, and each has a note of its own.
      - serious
      - The strobe window is 10.39 ns at ss_cold, over the 9.6 ns limit, with
        0.19 ns of margin left at ff_hot.
-     - Open. The delay line needs a bias or sizing that keeps the interval
-       constant over process and supply.
-     - strobe bench, window_ns; listed in signoff/pending.
+     - Larger switches at L = 0.25 um and larger starvers, so that the
+       switch capacitance dominates the ramp nodes and AVDD no longer slows
+       the line: 7.36, 9.17 and 6.68 ns at tt, ss_cold and ff_hot, and 7.01 to
+       7.76 ns at the crossings. The 12 % design goal is still missed at
+       ss_cold and ff_hot after three attempts.
+     - strobe bench, window_ns; the crossing record of make crossings.
    * - F4
      - moderate
      - The strobe bench biased the delay line from stand-ins whose switches
@@ -295,8 +299,14 @@ following table, and each has a note of its own.
        SBUS level at the next hold edge depends on the time since the last
        opening, and the scatter becomes a gain spread of 1.8 to 3.8 % against
        1.5 %.
-     - Open: the delay line's starved stages must match to about 10 ps.
-     - mismatch bench, gain_spread_pct; listed in signoff/pending.
+     - The delay line's switches are at L = 0.25 um, which cuts the interval
+       scatter to 10 to 23 ps rms, and the whole-macro runs use a relative
+       tolerance of 1e-4, which removed errors of up to 3 mV at OUT. The
+       spread is then 1.42 to 1.93 % in three samples, with channel 0 about
+       1 % above the others because no cell closes before its hold edge.
+       Still open.
+     - mismatch bench, gain_spread_pct; strobe bench, interval_rms_ps;
+       listed in signoff/pending.
    * - F10
      - serious
      - With the extracted array, the droop of the last cell was 5.20 mV on
@@ -317,4 +327,4 @@ following table, and each has a note of its own.
        8/0.35 low-threshold PMOS. The quiet level is 3 to 8 mV above VREF on
        both ranges at every corner and crossing (frontend bench, schematic).
      - capture and capture_r2 benches, quiet_sbus_offset_mv; frontend bench
-       at the crossings (doc/crossings.md).
+       at the crossings (crossing record of make crossings).

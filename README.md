@@ -75,9 +75,9 @@ the least in parentheses.
 | sequencer bench, reset, slack, routing | | | | | | not built |
 
 Open rows and parts are listed in signoff/pending with their reasons, and
-doc/design_review.rst keeps the review findings with the runs that cover them.
+The design review record keeps the review findings with the runs that cover them.
 The block benches at the crossings of process, supply, temperature and the
-passives are recorded in doc/crossings.md (`make crossings`, schematic).
+passives are recorded in the crossing record that `make crossings` writes (schematic).
 
 `make typ` prints the 16 reconstructed samples of the range 1 ring (first peak
 200 mV, 100 MHz, 10 ns decay) against the stimulus.
