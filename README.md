@@ -75,7 +75,7 @@ the least in parentheses.
 | sequencer bench, reset, slack, routing | | | | | | not built |
 
 Open rows and parts are listed in signoff/pending with their reasons, and
-The design review record keeps the review findings with the runs that cover them.
+the design review record keeps the review findings with the runs that cover them.
 The block benches at the crossings of process, supply, temperature and the
 passives are recorded in the crossing record that `make crossings` writes (schematic).
 
