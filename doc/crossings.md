@@ -5,35 +5,35 @@ schematic netlists; do not edit. Every row is recorded and gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| strobe_window | at least 6.4, at most 9.6 | 10.453 | ns | ss_cold | 7.3145 | 10.453 | missed on the schematic (stretch) |
-| ota_stability | at least 60 | 72.23 | deg | ss_rc_low | 72.23 | 87.505 | met on the schematic (stretch) |
+| strobe_window | at least 6.4, at most 9.6 | 9.1653 | ns | ss_cold | 7.0144 | 9.1653 | met on the schematic (stretch) |
+| ota_stability | at least 60 | 72.226 | deg | ss_rc_low | 72.226 | 87.5 | met on the schematic (stretch) |
 | quiet_level | at most 25 | 7.9033 | mV | ff_hot_low | 3.55 | 7.9033 | met on the schematic (stretch) |
-| tracking | at most 200 | 160.3 | ps | ff_hot_low | 123 | 160.3 | met on the schematic (stretch) |
+| tracking | at most 200 | 160.2 | ps | ff_hot_low | 122.9 | 160.2 | met on the schematic (stretch) |
 | leakage | at most 30 | 2.64 | pA | ss_hot_high | 0.45 | 2.64 | met on the schematic (stretch) |
 
 Each figure at each crossing:
 
 ```
 row,where,value,unit,netlist
-strobe_window,ss_cold,10.4525,ns,schematic
-strobe_window,ff_hot_low,7.31449,ns,schematic
-strobe_window,ff_rc_high,7.78559,ns,schematic
-strobe_window,ss_rc_low,8.93453,ns,schematic
-strobe_window,ss_hot_high,8.76699,ns,schematic
-ota_stability,ss_cold,81.6003,deg,schematic
-ota_stability,ff_hot_low,76.9324,deg,schematic
-ota_stability,ff_rc_high,87.5049,deg,schematic
-ota_stability,ss_rc_low,72.2303,deg,schematic
-ota_stability,ss_hot_high,78.7802,deg,schematic
+strobe_window,ss_cold,9.16531,ns,schematic
+strobe_window,ff_hot_low,7.23089,ns,schematic
+strobe_window,ff_rc_high,7.0144,ns,schematic
+strobe_window,ss_rc_low,7.76023,ns,schematic
+strobe_window,ss_hot_high,7.09787,ns,schematic
+ota_stability,ss_cold,81.595,deg,schematic
+ota_stability,ff_hot_low,76.9276,deg,schematic
+ota_stability,ff_rc_high,87.4997,deg,schematic
+ota_stability,ss_rc_low,72.2264,deg,schematic
+ota_stability,ss_hot_high,78.7761,deg,schematic
 quiet_level,ss_cold,5.1963,mV,schematic
 quiet_level,ff_hot_low,7.9033,mV,schematic
 quiet_level,ff_rc_high,5.6388,mV,schematic
 quiet_level,ss_rc_low,3.5853,mV,schematic
 quiet_level,ss_hot_high,3.55,mV,schematic
 tracking,ss_cold,152.2,ps,schematic
-tracking,ff_hot_low,160.3,ps,schematic
-tracking,ff_rc_high,126.5,ps,schematic
-tracking,ss_rc_low,123.0,ps,schematic
+tracking,ff_hot_low,160.2,ps,schematic
+tracking,ff_rc_high,126.4,ps,schematic
+tracking,ss_rc_low,122.9,ps,schematic
 tracking,ss_hot_high,133.5,ps,schematic
 leakage,ss_cold,0.51,pA,schematic
 leakage,ff_hot_low,2.625,pA,schematic
