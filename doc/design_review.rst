@@ -314,8 +314,9 @@ following table, and each has a note of its own.
        the level of a re-sampled cell, so the first read stepped COL and every
        idle hold node followed by about 3 % of the step.
      - The park follower is 3.3 um wide, so COL rests at a re-sampled cell's
-       level. The droop is then 2.44 mV (droop bench at ff_hot, extracted
-       array).
+       level. The droop is then 2.44 mV, and 0.49 mV once the whole-macro
+       runs use a relative tolerance of 1e-4 (droop bench at ff_hot,
+       extracted array).
      - droop bench in both configurations, last_cell_mv.
    * - F7
      - moderate

@@ -61,15 +61,15 @@ the least in parentheses.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |-----|-------|----|---------|--------|-------|--------|
-| capture error, range 1 | ≤ 10 mV rms | 1.89 | 2.37 | 2.82 | capture | met |
-| capture error, range 2 (stretch) | ≤ 7.5 mV rms | 5.01 | 6.77 | 6.94 | capture_r2 | met |
-| offset after CDS | ≤ 5 mV | 4.21 (2.81) | | | mismatch | met |
-| offset after CDS (stretch) | ≤ 2 mV | 4.21 (2.81) | | | mismatch | missed |
-| gain spread | ≤ 1.5 % | 3.84 (1.82) | | | mismatch | missed |
-| strobe window | 6.4 to 9.6 ns | 8.13 | 10.45 | 9.45 | strobe | missed at ss_cold |
-| droop of the last cell, worse range | ≤ 5 mV | | | 2.44 | droop | met |
+| capture error, range 1 | ≤ 10 mV rms | 3.41 | 3.59 | 3.00 | capture | met |
+| capture error, range 2 (stretch) | ≤ 7.5 mV rms | 7.63 | 8.31 | 6.79 | capture_r2 | missed at tt and ss_cold |
+| offset after CDS | ≤ 5 mV | 3.62 (2.23) | | | mismatch | met |
+| offset after CDS (stretch) | ≤ 2 mV | 3.62 (2.23) | | | mismatch | missed |
+| gain spread | ≤ 1.5 % | 1.93 (1.04) | | | mismatch | missed |
+| strobe window | 6.4 to 9.6 ns | 7.36 | 9.17 | 6.68 | strobe | met |
+| droop of the last cell, worse range | ≤ 5 mV | | | 0.49 | droop | met |
 | average supply current | ≤ 1 mA | 0.766 | | | capture | met |
-| peak supply current (reported) | | 11.1 mA | | | capture | |
+| peak supply current (reported) | | 9.76 mA | | | capture | |
 | OTA phase margin | ≥ 60 deg | 79.3 | 87.7 | 68.3 | ota | met |
 | model against transistors | ≤ 3 mV rms | | | | | model not built |
 | sequencer bench, reset, slack, routing | | | | | | not built |
@@ -145,6 +145,9 @@ SKY130 PDK under $PDK_ROOT, and Python 3 with NumPy and pytest.
 One whole-macro transient of 8.7 us at tt, with the extracted array, took
 82.5 s of user CPU time on one thread (`/usr/bin/time` of the quiet run of the
 capture bench). The capture bench, with its two whole-macro runs and two block
-runs, takes about 4 minutes. The whole of `.ci/run` took 12 minutes 47 seconds on 8 cores, 84
-CPU-minutes in all, most of it in the 16 whole-macro runs of the mismatch
-bench.
+runs, takes about 4 minutes. The whole-macro runs use a relative tolerance of 1e-4, which costs about a
+third more time than the default and removes errors of a few millivolts at
+OUT. The whole of `.ci/run` took 20 minutes 39 seconds on 8 cores, 140
+CPU-minutes in all (user time), most of it in the 16 whole-macro runs of the
+mismatch bench; during its first 5 minutes the crossing runs shared the
+machine.

@@ -59,8 +59,8 @@ stated).
    1e-4, which removed errors of up to 3 mV at OUT on single clamp releases
    (see the note on whole-macro transient time).
 
-After these steps the offset after CDS is 2.8 to 3.6 mV and the gain spread
-1.42 to 1.93 %, against 5 mV and 1.5 %. Channel 0 holds about 1 % more gain
+After these steps the offset after CDS is 2.2 to 3.6 mV and the gain spread
+1.04 to 1.93 % over the 8 samples of `signoff run`, against 5 mV and 1.5 %. Channel 0 holds about 1 % more gain
 than the mean of the others in every sample, and the spread of channels 1 to
 15 alone is 0.6 to 1.2 %. Before cell 0's hold edge no cell closes, because the
 lead-in taps only open cells, while every later cell sees its neighbour close

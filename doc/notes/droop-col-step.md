@@ -29,6 +29,8 @@ read no longer steps it. The Magic script draws the park follower from its
 own size variable, and DRC, LVS and the planted n-well fault were run again on
 the new layout. The droop bench then gives 1.38 mV on range 1 and 2.44 mV on
 range 2 at ff_hot (`signoff sim signoff/bucket_scope.toml droop --corner
-ff_hot`, extracted array), and the array deck 0.14 mV. The 18 pA drift seen
-in the whole macro, against about 3 pA for one cell in the readout bench, was
-not traced further.
+ff_hot`, extracted array), and the array deck 0.14 mV. The 18 pA drift was not
+leakage: once the whole-macro runs used a relative tolerance of 1e-4 (see the
+note on whole-macro transient time), the same bench gave 0.26 mV on range 1
+and 0.49 mV on range 2 (`signoff run`, extracted array), in line with the
+3 pA of one cell at ff_hot in the readout bench (schematic).
