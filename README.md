@@ -143,11 +143,13 @@ SKY130 PDK under $PDK_ROOT, and Python 3 with NumPy and pytest.
 ## 5. Simulation time
 
 One whole-macro transient of 8.7 us at tt, with the extracted array, took
-82.5 s of user CPU time on one thread (`/usr/bin/time` of the quiet run of the
-capture bench). The capture bench, with its two whole-macro runs and two block
-runs, takes about 4 minutes. The whole-macro runs use a relative tolerance of 1e-4, which costs about a
-third more time than the default and removes errors of a few millivolts at
-OUT. The whole of `.ci/run` took 20 minutes 39 seconds on 8 cores, 140
+82.5 s of user CPU time on one thread at the default relative tolerance of
+1e-3 (`/usr/bin/time` of the quiet run of the capture bench, machine
+otherwise idle). A tolerance of 1e-4 took 33 % longer in a 3.4 us run of the
+same deck, so about 110 s is expected for the whole run. The same 8.7 us run at
+1e-4 took 278 s of user time while eight other runs shared the 8 cores, which
+is the load that a sign-off run puts on the machine. The tighter tolerance
+removes errors of a few millivolts at OUT. The whole of `.ci/run` took 20 minutes 39 seconds on 8 cores, 140
 CPU-minutes in all (user time), most of it in the 16 whole-macro runs of the
 mismatch bench; during its first 5 minutes the crossing runs shared the
 machine.
