@@ -318,6 +318,16 @@ following table, and each has a note of its own.
        runs use a relative tolerance of 1e-4 (droop bench at ff_hot,
        extracted array).
      - droop bench in both configurations, last_cell_mv.
+   * - F11
+     - serious
+     - At the default relative tolerance of 1e-3 the whole-macro runs left
+       errors of up to 3 mV at OUT on single clamp releases and a false
+       drift of the idle hold nodes of about 18 pA, as large as the offset
+       and droop rows allow and about 1.5 % of the mismatch bench's 200 mV
+       step.
+     - The whole-macro runs and the chain run use a relative tolerance of
+       1e-4, about a third more CPU time.
+     - mismatch bench (channel 4 no longer stands out), droop bench.
    * - F7
      - moderate
      - The quiet SBUS level is 161 mV below VREF on range 2 at ss_cold and
