@@ -41,13 +41,13 @@ $(NETLIST)/%.spice: xschem/%.sch xschemrc
 # row), so each target judges its run by the files that the run leaves.
 typ: netlist array
 	-signoff sim $(CONFIG) capture --corner tt --out $(SIM).typ
-	@echo "Range 1 at tt, schematic, reconstructed samples against the ring:"
+	@echo "Range 1 at tt, extracted array, reconstructed samples against the ring:"
 	@cat $(SIM).typ/spec/capture/tt/samples.txt
 
 corners: netlist array
 	-signoff sim $(CONFIG) capture capture_r2 strobe ota frontend readout --corner $(CORNERS) --out $(SIM).corners
 	@for corner in $(subst $(comma), ,$(CORNERS)); do \
-	    echo "Range 1 at $$corner, schematic:"; \
+	    echo "Range 1 at $$corner, extracted array:"; \
 	    cat $(SIM).corners/spec/capture/$$corner/samples.txt; \
 	done
 
@@ -105,12 +105,8 @@ array:
 array-lvs: netlist array
 	signoff run $(ARRAY_CONFIG) --only drc,lvs
 
-# The capture bench at tt with the extracted array in the macro
-array-pex: netlist array
-	-signoff sim $(CONFIG) capture --corner tt --out $(SIM).pex
-	@test -s $(SIM).pex/spec/capture/tt/samples.txt || { echo "capture on the extracted array left no samples"; exit 1; }
-	@echo "Range 1 at tt, extracted array, reconstructed samples against the ring:"
-	@cat $(SIM).pex/spec/capture/tt/samples.txt
+# The capture bench at tt runs on the extracted array, which is what typ does
+array-pex: typ
 
 array-png: array
 	$(KLAYOUT_PY) layout/sample_array_png.py $(ARRAY_GDS) doc/sample_array.png

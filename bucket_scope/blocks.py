@@ -182,8 +182,8 @@ def chain(setup, range_select):
             f"v_sample_b sample_b 0 {pwl([(t, 1 - v) for t, v in sample])}\n"
             "xadcn out sample adc 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
             "xadcp out sample_b adc dvdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58\n"
-            "cadc adc 0 2p\n"
-            ".options klu bypass=1 reltol=1e-4\n")
+            "cadc adc 0 2p\n" +
+            spice.OPTIONS)
     holds = [f"v(xarray.xcell{j}.hold)" for j in range(CHAIN_CELLS)]
     vectors = ["v(out)", "v(sbus)", "v(vref)"] + holds
     waves = spice.run(setup.folder, "chain",

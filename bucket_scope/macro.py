@@ -68,8 +68,6 @@ def compile_sequencer(folder):
     return target
 
 
-# A relative tolerance of 1e-3 left errors of up to 3 mV at OUT on single
-# clamp releases, as large as the offsets being measured, so 1e-4 is used.
 def deck(setup, source, range_select, name, maxstep_ns=5.0):
     tran = f"tran 0.1n {STOP_NS:.0f}n 0 {maxstep_ns}n\n"
     core = spice.ROOT / "spice" / "bucket_scope_core.spice"
@@ -81,7 +79,7 @@ def deck(setup, source, range_select, name, maxstep_ns=5.0):
             f".include {fixture}\n"
             f".model sequencer d_cosim simulation=\"ivlng\" sim_args=[\"sequencer.vvp\"]\n"
             f"{source}\n"
-            f".options klu bypass=1 reltol=1e-4\n"
+            f"{spice.OPTIONS}"
             f".control\n"
             f"set num_threads=1\n"
             f"{spice.wrdata_lines(name, setup.nodes(VECTORS), tran)}"

@@ -12,6 +12,10 @@ from .waves import WaveError, read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 ARRAY = ROOT / "spice" / "sample_array.spice"
 
+# A relative tolerance of 1e-3 left errors of up to 3 mV at OUT on single
+# clamp releases, as large as the offsets being measured.
+OPTIONS = ".options klu bypass=1 reltol=1e-4\n"
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
