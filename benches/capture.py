@@ -50,6 +50,7 @@ def main():
     # Reconstruction with the same figures
     figures = recon.Figures(curve=curve, quiet_out_v=quiet["out_v"], hold_ns=quiet["hold_ns"],
                             open_ns=quiet["open_ns"], tau_ns=[tau_ns] * recon.CHANNELS,
+                            gain=[1.0] * recon.CHANNELS,
                             reset_dev_v=reset_dev_v, span_v=2.4 * blocks.full_scale_v(range_select),
                             source="schematic", corner=setup.corner, range=args.range).check()
     samples = recon.reconstruct(figures, ringing["out_v"])

@@ -43,6 +43,7 @@ class Figures:
     hold_ns:     list
     open_ns:     list
     tau_ns:      list
+    gain:        list
     reset_dev_v: float
     span_v:      float = 0.6
     source:      str
@@ -55,6 +56,7 @@ class Figures:
         self.hold_ns = _numbers(self.hold_ns, "hold_ns", CHANNELS)
         self.open_ns = _numbers(self.open_ns, "open_ns", CHANNELS)
         self.tau_ns = _numbers(self.tau_ns, "tau_ns", CHANNELS)
+        self.gain = _numbers(self.gain, "gain", CHANNELS)
         self.reset_dev_v = _number(self.reset_dev_v, "reset_dev_v")
         self.span_v = _number(self.span_v, "span_v")
 
@@ -70,6 +72,8 @@ class Figures:
         for k in range(CHANNELS):
             if self.tau_ns[k] <= 0:
                 raise RecordError(f"channel {k}: tau_ns {self.tau_ns[k]} is not positive")
+            if not 0.5 < self.gain[k] < 2.0:
+                raise RecordError(f"channel {k}: gain {self.gain[k]} is not near 1")
             if self.open_ns[k] >= self.hold_ns[k]:
                 raise RecordError(f"channel {k}: opens at {self.open_ns[k]} ns, "
                                   f"not before its hold at {self.hold_ns[k]} ns")
@@ -149,8 +153,8 @@ def forward(figures, stimulus):
     quiet = transfer(figures.curve, 0.0)
     out = []
     for k in range(CHANNELS):
-        seen = track(stimulus, figures.open_ns[k], figures.hold_ns[k],
-                     figures.tau_ns[k], figures.reset_dev_v)
+        seen = figures.gain[k] * track(stimulus, figures.open_ns[k], figures.hold_ns[k],
+                                       figures.tau_ns[k], figures.reset_dev_v)
         out.append(figures.quiet_out_v[k] + transfer(figures.curve, seen) - quiet)
     return out
 
@@ -195,7 +199,7 @@ def reconstruct(figures, out_v):
     for k in range(CHANNELS):
         try:
             seen.append(invert(figures.curve, out_v[k] - figures.quiet_out_v[k] + quiet,
-                               figures.span_v))
+                               figures.span_v) / figures.gain[k])
         except RecordError as error:
             raise RecordError(f"channel {k}: {error}") from error
 

@@ -84,6 +84,19 @@ def test_samples_sit_at_hold_instants(figures):
     assert [t for t, _ in samples] == figures.hold_ns
 
 
+def test_channel_gain(figures):
+    gain = [1.0 + 0.01 * k for k in range(16)]
+    figures = dataclasses.replace(figures, curve=[0.0, 1.0, 0.0, 0.0], quiet_out_v=[0.0] * 16,
+                                  gain=gain, reset_dev_v=0.1)
+    out = forward(figures, lambda t_ns: 0.1)
+    assert out == pytest.approx([0.1 * g for g in gain], abs=1e-9)
+    assert [v for _, v in reconstruct(figures, out)] == pytest.approx([0.1] * 16, abs=1e-9)
+
+    # Channel 15 read as if it had channel 0's gain
+    wrong = dataclasses.replace(figures, gain=[gain[0]] * 16)
+    assert reconstruct(wrong, out)[15][1] == pytest.approx(0.1 * 1.15, abs=1e-3)
+
+
 # -----------------------------------------------------------------------------
 # Wrong figures in reconstruction
 # -----------------------------------------------------------------------------
@@ -141,6 +154,8 @@ def test_bad_record(text):
     lambda data: data["hold_ns"].__setitem__(5, data["hold_ns"][4]),
     lambda data: data["open_ns"].__setitem__(0, data["hold_ns"][0]),
     lambda data: data["tau_ns"].__setitem__(9, 0.0),
+    lambda data: data.pop("gain"),
+    lambda data: data["gain"].__setitem__(6, 0.0),
     lambda data: data["quiet_out_v"].pop(),
     lambda data: data.update(curve=[0.9, 0.98, -0.05, -3.0]),
     lambda data: data.update(source="measured"),
