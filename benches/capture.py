@@ -15,6 +15,8 @@ from bucket_scope.waves import WaveError                            # noqa: E402
 
 FIRST_PEAK_V = {0: 0.200, 1: 0.450}
 LEAD_NS      = 1.5      # ring start ahead of the first hold edge
+STEP_FS      = 0.5      # rail step for the channel gains, of full scale
+STEP_NS      = macro.cycle_ns(macro.FIRE_CYCLE) - 40.0
 
 
 def figure(name, value):
@@ -38,6 +40,14 @@ def main():
     quiet = macro.measure(macro.simulate(setup, macro.quiet(), range_select, "quiet"),
                           setup.vdd, setup.dvdd)
     reset_dev_v = (quiet["vref_v"] - quiet["sbus_quiet_v"]) / hold_gain
+    span_v = 2.4 * blocks.full_scale_v(range_select)
+
+    # Stepped whole-macro run: each channel's gain on the curve, which takes in
+    # the charge that opening cells draw from SBUS and the readout in place
+    step_v = STEP_FS * blocks.full_scale_v(range_select)
+    stepped = macro.measure(macro.simulate(setup, macro.step(step_v, STEP_NS), range_select, "step"),
+                            setup.vdd, setup.dvdd)
+    gain = recon.channel_gains(curve, quiet["out_v"], stepped["out_v"], step_v, span_v)
 
     # Ring whole-macro run
     amplitude = recon.ring_amplitude(FIRST_PEAK_V[range_select])
@@ -50,9 +60,9 @@ def main():
     # Reconstruction with the same figures
     figures = recon.Figures(curve=curve, quiet_out_v=quiet["out_v"], hold_ns=quiet["hold_ns"],
                             open_ns=quiet["open_ns"], tau_ns=[tau_ns] * recon.CHANNELS,
-                            gain=[1.0] * recon.CHANNELS,
-                            reset_dev_v=reset_dev_v, span_v=2.4 * blocks.full_scale_v(range_select),
-                            source="schematic", corner=setup.corner, range=args.range).check()
+                            gain=gain, reset_dev_v=reset_dev_v, span_v=span_v,
+                            source="extracted layout" if setup.defines("sample_array") else "schematic",
+                            corner=setup.corner, range=args.range).check()
     samples = recon.reconstruct(figures, ringing["out_v"])
     error_mv = recon.rms_error_mv(samples, stimulus)
 
@@ -87,6 +97,7 @@ def main():
         figure(f"hold_{k:02d}_ns", t)
         figure(f"stimulus_{k:02d}_mv", 1e3 * stimulus(t))
         figure(f"sample_{k:02d}_mv", 1e3 * value)
+        figure(f"gain_{k:02d}", gain[k])
     return 0
 
 

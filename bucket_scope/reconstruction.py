@@ -216,6 +216,24 @@ def rms_error_mv(samples, stimulus):
     return 1e3 * math.sqrt(sum(squares) / len(squares))
 
 
+def channel_gains(curve, quiet_out_v, stepped_out_v, step_v, span_v):
+    """Each channel's gain on the curve, from a capture of a rail held at step_v."""
+    quiet_out_v = _numbers(list(quiet_out_v), "quiet OUT", CHANNELS)
+    stepped_out_v = _numbers(list(stepped_out_v), "stepped OUT", CHANNELS)
+    step_v = _number(step_v, "step_v")
+    if abs(step_v) < 1e-3:
+        raise RecordError(f"a step of {step_v} V gives no gain")
+    quiet = transfer(curve, 0.0)
+    gains = []
+    for k in range(CHANNELS):
+        try:
+            seen = invert(curve, stepped_out_v[k] - quiet_out_v[k] + quiet, span_v)
+        except RecordError as error:
+            raise RecordError(f"channel {k}: {error}") from error
+        gains.append(seen / step_v)
+    return gains
+
+
 def fit_cubic(levels_v, out_v):
     """Transfer curve [c0, c1, c2, c3] fitted to OUT at known rail deviations."""
     if len(levels_v) != len(out_v):

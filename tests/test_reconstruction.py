@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from bucket_scope.reconstruction import (
-    Figures, RecordError, fit_cubic, forward, read_record, reconstruct,
+    Figures, RecordError, channel_gains, fit_cubic, forward, read_record, reconstruct,
     ring, ring_amplitude, ring_extremes, rms_error_mv,
 )
 
@@ -95,6 +95,31 @@ def test_channel_gain(figures):
     # Channel 15 read as if it had channel 0's gain
     wrong = dataclasses.replace(figures, gain=[gain[0]] * 16)
     assert reconstruct(wrong, out)[15][1] == pytest.approx(0.1 * 1.15, abs=1e-3)
+
+
+def test_channel_gains_known(figures):
+    gain = [0.97 + 0.002 * k for k in range(16)]
+    quiet = figures.quiet_out_v
+    stepped = [q + 0.98 * 0.1 * g - 0.05 * (0.1 * g) ** 2 + 0.1 * (0.1 * g) ** 3
+               for q, g in zip(quiet, gain)]
+    assert channel_gains(figures.curve, quiet, stepped, 0.1, 0.6) == pytest.approx(gain, abs=1e-9)
+
+    # A negative step, and the two records swapped, flip the sign
+    assert channel_gains(figures.curve, quiet, stepped, -0.1, 0.6)[3] < 0
+    assert channel_gains(figures.curve, stepped, quiet, 0.1, 0.6)[3] < 0
+
+
+@pytest.mark.parametrize("change", [
+    lambda q, s: (q, s[:15], 0.1),
+    lambda q, s: (q, s[:7] + [float("nan")] + s[8:], 0.1),
+    lambda q, s: (q, s[:2] + [5.0] + s[3:], 0.1),
+    lambda q, s: (q, s, 0.0),
+])
+def test_channel_gains_bad(figures, change):
+    quiet = figures.quiet_out_v
+    stepped = [q + 0.098 for q in quiet]
+    with pytest.raises(RecordError):
+        channel_gains(figures.curve, *change(quiet, stepped), 0.6)
 
 
 # -----------------------------------------------------------------------------
