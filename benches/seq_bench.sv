@@ -76,7 +76,7 @@ module seq_bench;
     always #(PERIOD_NS / 2) clk = ~clk;
 
     // -------------------------------------------------------------------------
-    // Failures
+    // State and failures
     // -------------------------------------------------------------------------
 
     // Expected state, written from the operating table alone, with -1 for idle

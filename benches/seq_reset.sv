@@ -10,8 +10,8 @@ module seq_reset;
     // Settings
     // -------------------------------------------------------------------------
 
-    localparam real PERIOD_NS   = 100.0;
-    localparam int  CYCLE_LIMIT = 2500;
+    localparam real PERIOD_NS    = 100.0;
+    localparam int  CYCLE_LIMIT  = 2500;
     localparam int  RESET_CYCLES = 3;
     localparam int  AFTER_CYCLES = 4;
 
@@ -56,17 +56,17 @@ module seq_reset;
     // Unknown lines at every clock edge
     // -------------------------------------------------------------------------
 
-    int    unknowns = 0;
-    string phase    = "power-up";
+    int    unknowns  = 0;
+    string condition = "power-up";
 
     task automatic judge(input string name, input logic [15:0] value, input int width);
         for (int i = 0; i < width; i++)
             if ($isunknown(value[i])) begin
                 unknowns++;
                 if (width == 1)
-                    $display("UNKNOWN %10.2f ns  %s: %s is %b", $realtime, phase, name, value[i]);
+                    $display("UNKNOWN %10.2f ns  %s: %s is %b", $realtime, condition, name, value[i]);
                 else
-                    $display("UNKNOWN %10.2f ns  %s: %s[%0d] is %b", $realtime, phase, name, i, value[i]);
+                    $display("UNKNOWN %10.2f ns  %s: %s[%0d] is %b", $realtime, condition, name, i, value[i]);
             end
     endtask
 
@@ -87,7 +87,7 @@ module seq_reset;
         judge("RESAMPLE",  dut.u_sequencer.resample,    16);
         if (out != out) begin
             unknowns++;
-            $display("UNKNOWN %10.2f ns  %s: OUT is not a number", $realtime, phase);
+            $display("UNKNOWN %10.2f ns  %s: OUT is not a number", $realtime, condition);
         end
     endtask
 
@@ -125,7 +125,7 @@ module seq_reset;
     // START is driven low, and an unknown RANGE gets a value only where a
     // START will latch it, so the cycles after release see defined inputs.
     task automatic reset_case(input logic start_value, input logic range_value, input int cycles);
-        phase        = $sformatf("reset after %0d cycles, START %b RANGE %b", cycles, start_value, range_value);
+        condition    = $sformatf("reset after %0d cycles, START %b RANGE %b", cycles, start_value, range_value);
         range_select = cycles % 2;
         start        = 1'b1;
         step(1);
@@ -166,7 +166,7 @@ module seq_reset;
         rst_n = 1'b1;
         start = 1'b0;
         step(AFTER_CYCLES);
-        phase = "power-up, first capture";
+        condition = "power-up, first capture";
         range_select = 1'b0;
         start        = 1'b1;
         step(1);
