@@ -1,0 +1,12 @@
+# ==============================================================================
+# post_cts.tcl  Timing repair against the built clock tree
+# ==============================================================================
+
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose
