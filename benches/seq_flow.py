@@ -173,8 +173,15 @@ def route_violations(report_text, log_text):
 # Runs
 # -----------------------------------------------------------------------------
 
+# SIGXCPU at the soft limit ends a tool before SIGKILL at the hard one, so
+# the log names the cause.
 def limit_cpu():
-    resource.setrlimit(resource.RLIMIT_CPU, (CPU_LIMIT_S, CPU_LIMIT_S))
+    resource.setrlimit(resource.RLIMIT_CPU, (CPU_LIMIT_S, CPU_LIMIT_S + 10))
+
+
+def out_of_time(status, text):
+    return (status == -signal.SIGXCPU or "CPU time limit exceeded" in text
+            or f"terminated by signal {int(signal.SIGXCPU)}" in text)
 
 
 def run(command, log, env=None):
@@ -182,7 +189,7 @@ def run(command, log, env=None):
         status = subprocess.run(command, cwd=ROOT, env=env, stdout=output, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL, preexec_fn=limit_cpu).returncode
     text = Path(log).read_text(errors="replace")
-    if status == -signal.SIGXCPU or "CPU time limit exceeded" in text:
+    if out_of_time(status, text):
         raise FlowError(f"{command[0]} ran out of its {CPU_LIMIT_S} s of CPU time, see {log}")
     if status:
         raise FlowError(f"{command[0]} failed with exit status {status}, see {log}")

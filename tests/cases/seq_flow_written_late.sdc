@@ -1,0 +1,25 @@
+###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design sequencer
+###############################################################################
+# Timing Constraints
+###############################################################################
+create_clock -name clk -period 100.0000 [get_ports {clk}]
+set_clock_uncertainty -setup 0.2000 clk
+set_clock_uncertainty -hold 0.0500 clk
+set_propagated_clock [get_clocks {clk}]
+set_input_delay 0.0000 -clock [get_clocks {clk}] -min -add_delay -reference_pin [get_pins {park$_DFF_PN0_/CLK}] [get_ports {start}]
+set_input_delay 20.0000 -clock [get_clocks {clk}] -max -add_delay -reference_pin [get_pins {park$_DFF_PN0_/CLK}] [get_ports {start}]
+set_output_delay 0.0000 -clock [get_clocks {clk}] -min -add_delay -reference_pin [get_pins {park$_DFF_PN0_/CLK}] [get_ports {fire}]
+set_output_delay 20.0000 -clock [get_clocks {clk}] -max -add_delay -reference_pin [get_pins {park$_DFF_PN0_/CLK}] [get_ports {fire}]
+###############################################################################
+# Environment
+###############################################################################
+set_load -pin_load 0.0100 [get_ports {fire}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin {X} -input_transition_rise 0.0000 -input_transition_fall 0.0000 [get_ports {start}]
+set_timing_derate -late 1.0300
+set_timing_derate -early 0.9500
+###############################################################################
+# Design Rules
+###############################################################################
