@@ -207,22 +207,26 @@ def print_variables(names, log, env):
 
 def flow_settings(env, folder):
     settings = print_variables(SETTINGS, folder / "settings.log", env)
-    libraries = [f"{corner.upper()}_LIB_FILES" for corner in settings["CORNERS"].split()]
-    settings.update(print_variables(libraries, folder / "settings_corners.log", env))
+    names = [f"{corner.upper()}_{kind}" for corner in settings["CORNERS"].split()
+             for kind in ("LIB_FILES", "RCX_RULES")]
+    settings.update(print_variables(names, folder / "settings_corners.log", env))
     return settings
 
 
 def existing(path):
     path = Path(path)
     if not path.is_file():
-        raise FlowError(f"the flow left no {path}")
+        raise FlowError(f"{path} is missing")
     return path
 
 
-def corner_session(libraries, sdc, database, parasitics, written_sdc):
+def corner_session(libraries, rules, sdc, database, parasitics, written_sdc):
     lines = [f"read_liberty {{{library}}}" for library in libraries]
     lines += [
         f"read_db {{{database}}}",
+        "define_process_corner -ext_model_index 0 X",
+        f"extract_parasitics -ext_model_file {{{rules}}}",
+        f"write_spef {{{parasitics}}}",
         f"read_spef {{{parasitics}}}",
         "set ::clock_tree_built 1",
         f"read_sdc {{{sdc}}}",
@@ -253,7 +257,6 @@ def main(argv):
 
     results = Path(settings["RESULTS_DIR"])
     database = existing(results / "6_final.odb")
-    parasitics = existing(results / "6_final.spef")
     report = existing(Path(settings["REPORTS_DIR"]) / "5_route_drc.rpt")
     router_log = existing(Path(settings["LOG_DIR"]) / "5_2_route.log")
     sdc = existing(settings["SDC_FILE"])
@@ -264,8 +267,9 @@ def main(argv):
     for corner in settings["CORNERS"].split():
         script = folder / f"sta_{corner}.tcl"
         written_sdc = folder / f"sta_{corner}.sdc"
-        script.write_text(corner_session(settings[f"{corner.upper()}_LIB_FILES"].split(),
-                                         sdc, database, parasitics, written_sdc))
+        rules = existing(settings[f"{corner.upper()}_RCX_RULES"])
+        script.write_text(corner_session(settings[f"{corner.upper()}_LIB_FILES"].split(), rules, sdc,
+                                         database, folder / f"sta_{corner}.spef", written_sdc))
         text = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
                    folder / f"sta_{corner}.log")
         corners[corner] = read_slacks(text)

@@ -5,6 +5,7 @@
 SEQUENCER_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 SEQUENCER_ROOT := $(abspath $(SEQUENCER_FLOW)/..)
 SKY130_HD_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+SKY130_RCX     := $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A
 
 # ------------------------------------------------------------------------------
 # Design
@@ -30,6 +31,11 @@ export ABC_CLOCK_PERIOD_IN_PS = 100000
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# The flow itself extracts with the platform's nominal rules. The slack bench
+# extracts each corner again with these, maximum RC at slow, minimum at fast.
+export SLOW_RCX_RULES = $(SKY130_RCX).max.calibre
+export FAST_RCX_RULES = $(SKY130_RCX).min.calibre
 
 # ------------------------------------------------------------------------------
 # Floorplan
