@@ -112,6 +112,22 @@ array-png: array
 	$(KLAYOUT_PY) layout/sample_array_png.py $(ARRAY_GDS) doc/sample_array.png
 
 # ------------------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------------------
+
+.PHONY: seq
+
+# The testbench and reset test around the model, then the stock flow
+seq:
+	@mkdir -p build/seq
+	$(PYTHON) benches/seq_bench.py build/seq/bench > build/seq/bench.txt
+	@cat build/seq/bench.txt
+	@grep -qx 'failures = 0' build/seq/bench.txt && grep -qx 'reset_unknowns = 0' build/seq/bench.txt \
+	    || { echo "the sequencer bench reports failures"; exit 1; }
+	$(PYTHON) benches/seq_flow.py build/seq/flow > build/seq/flow.txt
+	@cat build/seq/flow.txt
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
