@@ -84,6 +84,7 @@ def main():
     figure("vref_v", quiet["vref_v"])
     figure("vref_excursion_mv", 1e3 * quiet["vref_excursion_v"])
     figure("cell_reset_offset_mv", 1e3 * (quiet["cell_reset_v"] - quiet["vref_v"]))
+    figure("vref_resample_mv", 1e3 * quiet["vref_resample_v"])
     figure("tau_track_ps", 1e3 * tau_ns)
     figure("hold_gain", hold_gain)
     for n, c in enumerate(curve):

@@ -134,6 +134,9 @@ def measure(waves, vdd, dvdd):
     # to the end of the capture cycle
     window = (time >= cycle_ns(1) - 20.0) & (time <= cycle_ns(FIRE_CYCLE + 1))
     vref = waves["v(xcore.vref)"][window]
+    # VREF at the end of each re-sample cycle, against its settled level
+    vref_resample_v = max(abs(at("v(xcore.vref)", read_ns(k, 3) - 1.0) - vref_v)
+                          for k in range(CHANNELS))
 
     # Supply over the BUSY interval
     busy = crossings(time, waves["v(busy)"], dvdd / 2, "rise"), \
@@ -161,6 +164,7 @@ def measure(waves, vdd, dvdd):
         "sbus_quiet_v":      sbus_quiet_v,
         "vref_v":            vref_v,
         "vref_excursion_v":  float(vref.max() - vref.min()),
+        "vref_resample_v":   vref_resample_v,
         "avdd_average_a":    average_a,
         "avdd_peak_a":       float(supply[inside].max()),
         "col_signal_v":      col_signal_v,

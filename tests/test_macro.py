@@ -65,13 +65,17 @@ def supply(spikes_a):
             triangle(8680.0, 0.0, 20e-3, 0.05) + [(STOP_NS, 0.0)])
 
 
-def vref(dips_v, reset_dip_v=0.0):
+def vref(dips_v, reset_dip_v=0.0, resample_v=(0.0, 0.0)):
+    # resample_v: VREF left at the end of the re-sample cycles of cells 3 and 11
     return ([(0.0, 0.0), (20.0, 0.0), (40.0, VREF_V)] +
             triangle(80.0, VREF_V, VREF_V - 0.3, 5.0) +
             triangle(140.0, VREF_V, VREF_V + reset_dip_v, 0.5) +
             triangle(200.0, VREF_V, VREF_V + dips_v[0], 0.5) +
             triangle(420.0, VREF_V, VREF_V + dips_v[1], 0.5) +
-            triangle(700.0, VREF_V, VREF_V - 0.03, 0.5) + [(STOP_NS, VREF_V)])
+            triangle(700.0, VREF_V, VREF_V - 0.03, 0.5) +
+            triangle(read_ns(3, 3) - 1.0, VREF_V, VREF_V + resample_v[0], 0.5) +
+            triangle(read_ns(11, 3) - 1.0, VREF_V, VREF_V + resample_v[1], 0.5) +
+            [(STOP_NS, VREF_V)])
 
 
 def staircase(start_v, steps):
@@ -88,7 +92,7 @@ def sample_edges(falls_ns):
     return edges
 
 
-def lines(spikes_a=SPIKES_A, dips_v=VREF_DIPS, reset_dip_v=0.0):
+def lines(spikes_a=SPIKES_A, dips_v=VREF_DIPS, reset_dip_v=0.0, resample_v=(0.0, 0.0)):
     out, col = [], []
     for k in range(CHANNELS):
         out += [(read_ns(k, 3), OUT_V[k]), (read_ns(k + 1, 0), CLAMP_V)]
@@ -103,7 +107,7 @@ def lines(spikes_a=SPIKES_A, dips_v=VREF_DIPS, reset_dip_v=0.0):
         "v(xcore.sbus)": [(0.0, 0.6), (50.0, 0.6), (52.0, 0.09), (150.0, 0.23),
                           (250.0, 0.445), (300.0, 0.447), (350.0, 0.448), (352.0, 0.40),
                           (365.0, 0.47), (450.0, 0.449), (STOP_NS, 0.449)],
-        "v(xcore.vref)": vref(dips_v, reset_dip_v),
+        "v(xcore.vref)": vref(dips_v, reset_dip_v, resample_v),
         "v(xcore.col)":  staircase(VREF_V, col),
         "i(vavdd)":      [(t, -a) for t, a in supply(spikes_a)],
         "v(xcore.xarray.xcell15.hold)":
@@ -174,6 +178,13 @@ def test_vref_excursion(dips_v):
 def test_vref_excursion_at_the_end_of_the_reset():
     result = figures(lines(reset_dip_v=-0.02))
     assert result["vref_excursion_v"] == pytest.approx(0.025, abs=1e-9)
+
+
+@pytest.mark.parametrize("resample_v", [(5e-5, -8e-5), (-8e-5, 5e-5)])
+def test_vref_after_resample(resample_v):
+    # The dips mid-cycle and in the capture do not count, only the cycle ends
+    assert figures(lines(resample_v=resample_v))["vref_resample_v"] == pytest.approx(8e-5, abs=1e-9)
+    assert figures(lines())["vref_resample_v"] == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("spikes_a", [SPIKES_A, SPIKES_A[::-1]])
