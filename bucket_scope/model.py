@@ -114,7 +114,7 @@ def read_params(path, fire_ns, source="model"):
 
 def compile_bench(folder, bench, root=ROOT):
     """The bench in model/ compiled with the model and the sequencer."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     root = Path(root)
     program = folder / f"{bench}.vvp"

@@ -7,8 +7,9 @@
 module model_ring;
 
     localparam real STOP_NS       = 8700.0;
+    localparam real FIRE_NS       = 350.0;
     localparam real FINE_FROM_NS  = 340.0;
-    localparam real FINE_TO_NS    = 460.0;
+    localparam real FINE_TO_NS    = 400.0;
     localparam real COARSE_NS     = 1.0;
     localparam real FINE_NS       = 0.001;
     localparam real DECAY_NS      = 10.0;
@@ -70,6 +71,12 @@ module model_ring;
             offset_v = 0.0;
         if (range_number != 1 && range_number != 2)
             $fatal(1, "model_ring: range %0d is neither 1 nor 2", range_number);
+
+        // Every hold instant must fall inside the fine steps
+        wait (dut.ready);
+        for (int k = 0; k < 16; k++)
+            if (FIRE_NS + dut.hold_ns[range_number - 1][k] > FINE_TO_NS)
+                $fatal(1, "model_ring: channel %0d holds after %g ns", k, FINE_TO_NS);
 
         RANGE = range_number == 2;
         RST_N = 1'b0;

@@ -165,6 +165,14 @@ def test_agreement_with_transistors_at_tt(ring_program):
     assert 3.0 < agreement_mv(figures, out, transistors) < 3.8
 
 
+def test_hold_outside_the_fine_steps(tmp_path, ring_program):
+    path = tmp_path / "params.txt"
+    path.write_text(edit(CHECK[1].read_text(), "channel  15     9.0     10.5",
+                         "channel  15     9.0     60.5"))
+    with pytest.raises(ModelError, match="holds after"):
+        model.simulate_ring(ring_program, path, 1, 0.1, 352.0, VRAIL)
+
+
 def test_compile_error(tmp_path):
     root = copy_tree(tmp_path / "copy")
     source = root / "model" / "bucket_scope.sv"
