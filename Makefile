@@ -13,7 +13,7 @@ CROSSINGS  := ss_cold,ff_hot_low,ff_rc_high,ss_rc_low,ss_hot_high
 MC_SAMPLES ?= 64
 SIM        := build/signoff/bucket_scope.sim
 
-.PHONY: setup netlist typ corners mc mc-record crossings test clean
+.PHONY: setup netlist typ corners mc mc-record crossings model model-records test clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -84,6 +84,20 @@ crossings: netlist
 	@cat doc/crossings.md
 
 comma := ,
+
+# ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+
+# Self-check of the model in Icarus; prints model_check failures = N and fails
+# when N is not zero.
+model:
+	$(PYTHON) -m bucket_scope.model check build/model
+
+# Rail sweep and ring series on the model, about 4 CPU-minutes;
+# doc/model_records.md is generated here and committed.
+model-records:
+	$(PYTHON) benches/model_records.py doc/model_records.md
 
 # ------------------------------------------------------------------------------
 # Sampler array layout
