@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bucket_scope import blocks, macro, spice                       # noqa: E402
+from bucket_scope import blocks, macro, model, spice                # noqa: E402
 from bucket_scope import reconstruction as recon                    # noqa: E402
 from bucket_scope.waves import WaveError                            # noqa: E402
 
@@ -66,6 +66,14 @@ def main():
     samples = recon.reconstruct(figures, ringing["out_v"])
     error_mv = recon.rms_error_mv(samples, stimulus)
 
+    # The model with the same figures and the same ring
+    params = setup.folder / "model.par"
+    model.write_params(figures, params, macro.cycle_ns(macro.FIRE_CYCLE), vrail=setup.vrail,
+                       origin=f"capture bench, range {args.range}, corner {setup.corner}")
+    model_out_v = model.run_ring(setup.folder / "model", params, args.range, amplitude, t0_ns,
+                                 setup.vrail)
+    model_error_mv = model.agreement_mv(figures, model_out_v, ringing["out_v"])
+
     (setup.folder / "figures.json").write_text(figures.to_json())
     (setup.folder / "record.txt").write_text(
         "".join(f"{k} {v:.6f}\n" for k, v in enumerate(ringing["out_v"])))
@@ -78,6 +86,7 @@ def main():
 
     # Figures
     figure("error_mv", error_mv)
+    figure("model_error_mv", model_error_mv)
     figure("avdd_average_ma", 1e3 * ringing["avdd_average_a"])
     figure("avdd_peak_ma", 1e3 * ringing["avdd_peak_a"])
     figure("quiet_sbus_offset_mv", 1e3 * (quiet["sbus_quiet_v"] - quiet["vref_v"]))
@@ -99,12 +108,14 @@ def main():
         figure(f"stimulus_{k:02d}_mv", 1e3 * stimulus(t))
         figure(f"sample_{k:02d}_mv", 1e3 * value)
         figure(f"gain_{k:02d}", gain[k])
+        figure(f"model_out_{k:02d}_v", model_out_v[k])
+        figure(f"out_{k:02d}_v", ringing["out_v"][k])
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, WaveError, recon.RecordError) as error:
+    except (spice.SimulationError, WaveError, recon.RecordError, model.ModelError) as error:
         print(f"capture failed: {error}", file=sys.stderr)
         sys.exit(1)

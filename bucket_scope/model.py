@@ -128,9 +128,10 @@ def compile_bench(folder, bench, root=ROOT):
     return program
 
 
-def simulate(program, plusargs, timeout_s=120):
+def simulate(program, plusargs):
+    # The benches end on their own after a fixed stretch of simulated time
     result = subprocess.run(["vvp", "-n", str(program)] + plusargs, capture_output=True,
-                            text=True, timeout=timeout_s, cwd=Path(program).parent)
+                            text=True, cwd=Path(program).parent)
     return result.returncode, result.stdout + result.stderr
 
 

@@ -208,7 +208,9 @@ module bucket_scope (
     // Capture conditions
     // -------------------------------------------------------------------------
 
-    logic capture_ok = 1'b0;
+    // Judged once at each BUSY rise and held until the next, so OUT never
+    // glitches on the BUSY edge itself
+    logic capture_ok = 1'b1;
 
     function automatic logic supply_ok(input real volts);
         return volts >= SUPPLY_MIN_V && volts <= SUPPLY_MAX_V;
@@ -293,11 +295,11 @@ module bucket_scope (
 
     real out_level;
 
-    always @(shown, capture_ok, BUSY, range_r2, AVSS, ready) begin : level
+    always @(shown, capture_ok, range_r2, AVSS, ready) begin : level
         int index;
 
         index = int'(range_r2);
-        if (!loaded[index] || (BUSY && !capture_ok))
+        if (!loaded[index] || !capture_ok)
             out_level = AVSS;
         else if (shown < 0)
             out_level = curve[index][0];

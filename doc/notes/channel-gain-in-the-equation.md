@@ -15,7 +15,12 @@ The capture error was 3.41, 3.59 and 3.00 mV rms on range 1 at tt, ss_cold and
 ff_hot (last sign-off run before this change, extracted array, schematic
 elsewhere), over the 3 mV that model_agreement allows for the residual the
 model shares with reconstruction. The errors followed the ring: -5.6 mV at the
-200 mV peak and +4.0 mV at the -120 mV trough at tt, a gain 2.5 % low.
+200 mV peak and +4.0 mV at the -120 mV trough at tt, a gain 2.5 % low. The
+model, run in its ring bench with the same figures and ring, agreed with the
+transistors to 3.36, 3.64 and 2.93 mV rms, while it follows the reconstruction
+code's equation to within 40 uV at OUT, so the residual lay in the equation.
+A line fitted to the transistors' referred samples against the model's had a
+slope of 0.969 to 0.977 on both ranges.
 
 Two effects that the chain run does not hold were found in that run's records
 and in 26 ns block runs of the analog core with the real strobe sequence (tt,
