@@ -123,15 +123,17 @@ stand in signoff/pending.
        clamp moves OUT by tens of millivolts within a nanosecond.
      - SAMPLE clocked on the falling edge, high for 200 ns, ending half a cycle
        before the clamp closes. Every bench reads OUT at the SAMPLE fall.
-     - capture bench (OUT read at each SAMPLE fall); the sequencer's own bench
-       is not built yet.
+     - capture bench (OUT read at each SAMPLE fall); seq_bench, which checks
+       that SAMPLE is high for exactly 200 ns and falls 50 ns before the clamp
+       closes.
    * - R11
      - serious
      - The shared residuals of model and reconstruction were budgeted at
        6.1 mV rms against the 3 mV model agreement limit.
      - Residuals budgeted to 2.1 mV, with a cubic transfer curve.
-     - Reconstruction uses the cubic from the chain run (capture bench,
-       curve_c0 to curve_c3); model agreement is not built yet.
+     - Reconstruction and the model use the cubic from the chain run (capture
+       bench, curve_c0 to curve_c3); model_agreement at every corner
+       (finding F12).
    * - R12
      - serious
      - A 200 mV ring that starts from a quiet rail peaked at 116 mV, so full
@@ -339,3 +341,91 @@ following table, and each has a note of its own.
        both ranges at every corner and crossing (frontend bench, schematic).
      - capture and capture_r2 benches, quiet_sbus_offset_mv; frontend bench
        at the crossings (crossing record of make crossings).
+
+5. Review of the whole
+======================
+
+The real-number model, the sequencer's bench and flow, and the capture
+benches' use of the model were read against the specification and run. The
+findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F12
+     - serious
+     - The channel equation left 3.41, 3.59 and 3.00 mV rms of capture error
+       on range 1 at tt, ss_cold and ff_hot, and the model agreed with the
+       transistors to 3.36 to 3.64 mV, against 3 mV. The ring reaches OUT with
+       2.3 to 3.1 % less gain than the chain run's curve predicts, because
+       each opening cell draws charge from SBUS as the cell three taps earlier
+       closes, and a channel read in the whole macro gives about 2 % more OUT
+       for the same hold level than in the chain run.
+     - Each channel's gain on the curve comes from a third whole-macro run
+       with the rail stepped by half of full scale, in the model and in
+       reconstruction alike. The capture error is then 1.46 mV rms at tt
+       (capture bench, extracted array), and the model agrees to 1.41 mV.
+     - capture and capture_r2 benches, error_mv, model_error_mv and
+       gain_KK; note "Channel gain in the channel equation".
+   * - F13
+     - moderate
+     - The model's OUT fell to AVSS for zero time at each BUSY rise, because
+       the supply check and the output level were evaluated in the same time
+       step in either order. The sequencer bench reported two failures.
+     - The capture conditions are judged once at the BUSY rise and held until
+       the next, and the output level no longer depends on BUSY itself.
+     - seq_bench, failures (0 with the fix).
+   * - F14
+     - moderate
+     - The 0.1 mV budget of the bias section is for VREF at the end of a
+       re-sample cycle. VREF ends the re-sample cycles within 0.035 mV at tt,
+       but the first one at ff_hot ends 0.24 mV low, after the first SAMPLE
+       switches the ADC's 2 pF, still at its initial level, onto OUT. The
+       cycle-0 reset level (0.5 to 1.2 mV above VREF, finding F2) decays by
+       exp(-1.5 ns / tau), under 1e-4, before any hold edge, so it reaches no
+       figure.
+     - None yet. The first channel's offset carries the error, which the
+       quiet run measures.
+     - capture benches, vref_resample_mv; listed in signoff/pending.
+
+6. State at this release
+========================
+
+The state of every finding at this release is given in the following table.
+Closed means that the fix is built and the covering run passes in sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Findings
+     - State
+     - Remark
+   * - R1 to R15, R17 to R21
+     - closed
+     - Covering runs as listed above.
+   * - R16, F3
+     - closed
+     - The strobe_window row is met at every corner and crossing. The 12 %
+       design goal of the delay line is missed at ss_cold (+14.6 %) and
+       ff_hot (-16.5 %) after three recorded attempts.
+   * - F1, F4 to F8, F10 to F13
+     - closed
+     - Covering runs as listed above.
+   * - F2
+     - closed in part
+     - The cells are reset to VREF within cycle 0. The level they keep is
+       judged under F14.
+   * - F9
+     - open
+     - gain_spread is missed, 1.93 % against 1.5 % in the last sign-off run;
+       listed in signoff/pending.
+   * - F14
+     - open
+     - Listed in signoff/pending.
