@@ -1,0 +1,3 @@
+* sample_array, extracted by Magic
+.subckt sample_array SBUS COL
+.ends
