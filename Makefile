@@ -128,6 +128,34 @@ seq:
 	@cat build/seq/flow.txt
 
 # ------------------------------------------------------------------------------
+# Records and datasheet
+# ------------------------------------------------------------------------------
+
+SIGNOFF_RUN := build/signoff/bucket_scope
+KTC_LOG     := build/ktc/ktc_noise.log
+
+.PHONY: records ktc datasheet
+
+# doc/records is generated from the last whole sign-off run and committed
+records:
+	@test -s $(SIGNOFF_RUN)/report.json || { echo "no finished sign-off run in $(SIGNOFF_RUN)"; exit 1; }
+	$(PYTHON) -m bucket_scope.records $(SIGNOFF_RUN) doc/records
+
+# ngspice exits 0 on a failed analysis, so the record reader judges the log
+ktc:
+	@mkdir -p $(dir $(KTC_LOG))
+	ngspice -b benches/ktc_noise.sp > $(KTC_LOG) 2>&1
+	$(PYTHON) -m bucket_scope.records --ktc $(KTC_LOG) doc/records
+	@cat doc/records/ktc.csv
+
+datasheet:
+	$(PYTHON) -m bucket_scope.plots doc/records doc
+	@mkdir -p build/doc
+	cp doc/*.png build/doc/
+	$(PYTHON) -m docutils --halt=warning doc/datasheet.rst build/doc/datasheet.html
+	@echo "build/doc/datasheet.html"
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 

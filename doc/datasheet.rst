@@ -1,0 +1,473 @@
+=======================
+bucket-scope datasheet
+=======================
+
+1. Design
+=========
+
+bucket-scope is a single-shot capture macro for the 1.8 V column-logic rail of
+a SKY130 CMOS image sensor. It freezes 16 samples of one supply event in an
+8 ns window and reads them out through a correlated double sampling (CDS)
+stage to the chip's column ADC. The macro runs from its own quiet analog supply
+of 1.62 to 1.98 V, from -20 to 85 C, with input ranges of ±250 mV (range 1) and
+±500 mV (range 2) around the rail.
+
+A two-range attenuator of MIM capacitors couples the probed rail onto N1, the
+gate of an NMOS source follower that drives the sampling bus SBUS. Before each
+capture N1 is precharged from a replica of the follower, so that SBUS rests on
+VREF at every corner. A current-starved delay line then opens the 16 cells one
+after another and closes them 500 ps apart. Each cell tracks SBUS for three
+strobe intervals and holds it on a 0.3 pF MIM capacitor. The readout is slow
+and synchronous. Each cell drives the column bus COL through its own PMOS
+follower and is read twice by the CDS stage, once for its signal and once after
+its hold capacitor has been re-sampled to VREF. The difference,
+(C1/C2)(V_hold - VREF) around VCM, no longer holds the follower's threshold.
+The sequencer is written in SystemVerilog and mapped onto sky130_fd_sc_hd.
+
+The block diagram is shown below.
+
+::
+
+   VPROBE ─ Ctop ─┬─ N1 ─[NMOS follower]─ SBUS ─┬─ cell 0 … cell 15 ─ 3 trailing dummies
+                  ├─ Cbot ─ AVSS                 │   switch, C_hold, PMOS follower, mux
+                  └─ Cr2 ─[range switch]─ AVSS   └─ refbus switch ─ VREF
+   COL ─ C1 ─┬─[two-stage Miller OTA]─┬─ OUT ─ ADC (2 pF)
+             └──── C2, clamp ─────────┘
+   IBIAS ─ bias: mirrors, follower copies (VREF, precharge level), VCM
+   FIRE ─ delay line: lead-in taps, taps 0 … 15, trailing taps ─ strobes S0 … S15, SD0 … SD2
+   CLK, RST_N, START, RANGE ─ sequencer (sky130_fd_sc_hd) ─ SAMPLE, BUSY and the core lines
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Contents
+   * - attenuator
+     - Ctop 0.4 pF, Cbot 0.56 pF and Cr2 1.0 pF of cap_mim_m3_1, with an NMOS
+       range switch. The ratio is 0.40 on range 1 and 0.20 on range 2.
+   * - input_buffer
+     - Low-threshold NMOS follower with a 1 mA sink gated by SINK_EN, the
+       discharge device and the precharge switch.
+   * - bias
+     - IBIAS mirror, the VREF follower copy, the precharge leg and VCM.
+   * - delay_line
+     - Lead-in, active and trailing taps of current-starved inverters, the
+       strobe gates and the switch drivers.
+   * - sample_array
+     - 16 cells and 3 trailing dummies, the refbus switch, the COL source and
+       the park follower. Each cell holds an NMOS switch, a 0.3 pF hold
+       capacitor, a PMOS follower in its own n-well and an NMOS mux switch in
+       the follower's drain.
+   * - cds_stage, ota
+     - C1 0.6 pF and C2 0.2 pF with a transmission-gate clamp, around a
+       two-stage Miller OTA. The gain is 3.
+   * - sequencer
+     - Synchronous state machine on sky130_fd_sc_hd, clocked at 10 MHz.
+
+2. Ports
+========
+
+The macro ports are listed in the following table. Digital ports are on DVDD
+and are buffered again on AVDD inside the analog core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 66
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - AVDD, AVSS
+     - supply
+     -
+     - Quiet analog supply, 1.62 to 1.98 V.
+   * - DVDD, DVSS
+     - supply
+     -
+     - Sequencer supply, 1.62 to 1.98 V.
+   * - VPROBE
+     - input
+     - rail
+     - Probed column-logic rail around its nominal level, ±250 mV on range 1
+       and ±500 mV on range 2.
+   * - IBIAS
+     - input
+     - AVDD
+     - 10 µA bias current sunk into the macro.
+   * - OUT
+     - output
+     - AVDD
+     - CDS output, VCM ±0.25 V for full scale plus ±0.075 V of quiet offset,
+       into a 2 pF ADC sampling load.
+   * - CLK
+     - input
+     - DVDD
+     - 10 MHz clock.
+   * - RST_N
+     - input
+     - DVDD
+     - Asynchronous reset. Every switch is opened, every bias is turned off and
+       the clamp is closed.
+   * - START
+     - input
+     - DVDD
+     - Starts one capture and readout.
+   * - RANGE
+     - input
+     - DVDD
+     - 0 for ±250 mV, 1 for ±500 mV. It is latched at START.
+   * - SAMPLE
+     - output
+     - DVDD
+     - High for 200 ns in each read. The ADC tracks OUT while SAMPLE is high
+       and samples it at the falling edge.
+   * - BUSY
+     - output
+     - DVDD
+     - High from START to the end of the readout.
+
+3. Operation
+============
+
+3.1 Sequence
+------------
+
+One START runs the sequence of the following table on the 10 MHz clock, 87
+cycles or 8.7 µs in all. RANGE is latched at START, and a START while BUSY is
+high is ignored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Cycles
+     - Step
+     - Action
+   * - 0
+     - reset cells
+     - The bias, COL source and OTA are turned on and BUSY rises. N1 is
+       discharged, the follower sink is off, and refbus and every cell switch
+       are on, so every hold capacitor starts at VREF.
+   * - 1
+     - precharge
+     - The cell switches and refbus open, SINK_EN and ARM are asserted and the
+       discharge ends. The precharge pulse joins N1 to the replica's diode node.
+   * - 2
+     - release
+     - The precharge ends. N1 floats and the follower drives SBUS at its quiet
+       level plus the coupled rail change.
+   * - 3
+     - capture
+     - FIRE rises on the clock edge, and the 16 hold edges follow within 12 ns.
+   * - 4
+     - disarm
+     - FIRE falls and the taps return low.
+   * - 5
+     - park
+     - ARM and SINK_EN fall, N1 is discharged and refbus stays on for the rest
+       of the readout.
+   * - 6 to 85
+     - read cell k
+     - Five cycles a cell: select with the clamp on, clamp off, re-sample to
+       VREF (RESAMPLE_k), settle, hold for the ADC.
+   * - 86
+     - done
+     - BUSY falls, every switch opens and the clamp closes.
+
+3.2 Capture timing
+------------------
+
+Each cell tracks SBUS for three strobe intervals, from tap k-3 to its hold edge
+at tap k. The switch drive is S_k = (tap k-3 and not tap k and ARM) or
+RESAMPLE_k, so an unbiased delay line never opens a cell while the re-sample
+still can. Three lead-in taps open cells 0 to 2 on time, and three trailing
+taps drive the dummy cells, so every active cell sees the same neighbours
+switch while it tracks. The window is the span of the 16 active hold edges,
+8 ns ±20 % at every corner.
+
+3.3 Readout timing
+------------------
+
+SAMPLE is clocked on the falling edge of CLK. It rises in the middle of the
+re-sample cycle and falls in the middle of the last cycle of each read, 200 ns
+later, half a cycle before the edge that closes the clamp and selects the next
+cell. The falling edge is the ADC sampling instant, and every bench reads OUT
+there. While SAMPLE is high the ADC's 2 pF is switched onto OUT still holding
+the previous channel, and the OTA recovers from that kick within the 200 ns.
+
+The slope of the transfer curve from VPROBE to OUT (section 5) is close to 1 on
+range 1 and half of it on range 2, so both full scales take about the same
+swing on OUT around VCM.
+
+4. Performance
+==============
+
+4.1 Sign-off run
+----------------
+
+.. include:: records/run.rst
+
+The strobe and OTA rows are figures of the schematics, and the sequencer rows
+come from its Icarus bench and its OpenROAD flow. The model
+agreement row compares the real-number model with the transistors of the
+capture bench. The mismatch rows give the worst of the fixed-seed samples at
+tt. Every row of the specification is given at every corner in the following
+table, with its margin to the limit.
+
+.. include:: records/spec.rst
+
+4.2 Capture
+-----------
+
+The capture benches apply a damped 100 MHz ring with a 10 ns decay to the rail,
+defined by its first peak (200 mV on range 1, 450 mV on range 2), and
+reconstruct the 16 samples from OUT. The following table gives their figures at
+each corner and range, referred to the rail unless a unit says otherwise.
+
+.. include:: records/capture.rst
+
+The reconstructed samples of both ranges are plotted against the ring in the
+following figure, one panel per corner (capture and capture_r2 benches).
+
+.. figure:: capture_samples.png
+   :width: 600
+
+   Reconstructed samples against the ring, capture benches at each corner.
+
+4.3 Mismatch
+------------
+
+The mismatch bench runs a quiet and a stepped capture of the whole macro in
+each fixed-seed sample at tt. The offsets are each channel's distance from the
+array mean, referred to the rail, before and after CDS. The following table
+gives every sample of the sign-off run.
+
+.. include:: records/mismatch.rst
+
+The statistics of the sign-off run and of the longer run that ``make mc``
+records are given in the following table. Both come from the same bench.
+
+.. include:: records/statistics.rst
+
+The per-channel offsets after CDS and each sample's worst offsets are plotted
+in the following figure (mismatch bench, sign-off run).
+
+.. figure:: mismatch_offsets.png
+   :width: 600
+
+   Channel offsets after CDS and worst offsets before and after CDS.
+
+4.4 Supply current
+------------------
+
+The AVDD current is averaged over one capture and readout of the ring, and its
+peak is the largest value over the same run. The buffer sink and the delay line
+are biased only while armed. The following table gives both for each capture
+run.
+
+.. include:: records/supply.rst
+
+4.5 Hold droop
+--------------
+
+The droop bench captures full scale in every cell at ff_hot and compares cell
+15's hold node, unselected, at the start of the readout and just before its own
+mux turns on. The change is referred to the rail through the range's gain, as
+given in the following table.
+
+.. include:: records/droop.rst
+
+4.6 Hold capacitor noise
+------------------------
+
+The devices of ngspice are silent in a transient run, so the kT/C noise that
+the hold edge freezes is an estimate from a .noise analysis of one cell. The
+deck holds the cell's switch on, with SBUS at VREF behind the 100 Ω output
+resistance of the bus, and integrates the noise at the hold node from 1 Hz to
+1 THz, far beyond the tracking pole of about 1.5 GHz. An ideal 333 Ω and 0.3 pF
+over the same band give √(kT/C), which shows that the band holds the whole
+pole. A channel holds two independent samples on its capacitor, the signal and
+the reference, so its noise at the rail is √2 times one sample over the hold
+gain. The estimate is given in the following table (``make ktc``, schematic
+cell at tt and 27 C).
+
+.. include:: records/ktc.rst
+
+The kit's switch model gives less channel noise in triode than the thermal
+noise of the resistance that it presents, so the estimate falls a few percent
+below √(kT/C) of the node. With the switch replaced by a resistor of its on
+resistance, the same deck gives √(kT/C) of the node.
+
+5. Transfer curve
+=================
+
+OUT is not a single gain of the rail. For each corner and range, the capture
+bench fits a cubic F(y) to a sweep of five rail levels through the front end
+and a one-cell readout with the real read timing, where y is the rail deviation
+from its quiet level. The coefficients are given in the following table, with
+the reset level of the cells referred to the rail.
+
+.. include:: records/curves.rst
+
+The curves are plotted in the following figure (capture benches at each
+corner).
+
+.. figure:: transfer_curves.png
+   :width: 600
+
+   OUT against the rail deviation, range 1 and range 2.
+
+Each channel also has its own figures, measured in the quiet and stepped
+whole-macro runs of the same bench: its opening and hold instants, its tracking
+time constant, its gain on the curve and its quiet OUT. Their spread is
+summarised in the following table.
+
+.. include:: records/channels.rst
+
+6. Real-number model
+====================
+
+The real-number model is the SystemVerilog module ``bucket_scope`` in
+model/bucket_scope.sv. It instantiates the sequencer of the macro as
+``u_sequencer``, so its logic ports behave as the macro's. Its ports are those
+of the macro, as listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Port
+     - Direction
+     - Type
+   * - AVDD, AVSS, DVDD, DVSS, VPROBE, IBIAS
+     - input
+     - real (V, or A for IBIAS)
+   * - OUT
+     - output
+     - real (V)
+   * - CLK, RST_N, START, RANGE
+     - input
+     - logic
+   * - SAMPLE, BUSY
+     - output
+     - logic
+
+Each range takes its own parameter file, named by a plusarg
+(``+bucket_scope_r1=PATH`` and ``+bucket_scope_r2=PATH``). The capture and
+capture_r2 benches write the file of their corner into their run folder as
+model.par. It holds the corner, the range, the quiet rail, the reset level, the
+cubic F and, for each channel k, its opening and hold instants after FIRE, its
+tracking time constant, its gain and its quiet OUT. A capture on a range whose
+file was not given is reported as an error, and OUT then stays at AVSS.
+
+The model computes each channel as
+
+.. math::
+
+   OUT_k = quiet\_out\_v[k] + F\bigl(gain[k] \cdot y_k(hold_k)\bigr) - F(0)
+
+where y_k is the rail deviation seen through cell k's single-pole tracking
+filter, started from the reset level at the cell's opening instant, and hold_k
+is its hold instant. The readout shows channel k on OUT from its re-sample to
+the next clamp, so the ADC samples it at the SAMPLE fall as on the macro.
+
+The model is instantiated in a chip-level testbench as in the following
+example.
+
+::
+
+   real  avdd = 1.8, avss = 0.0, dvdd = 1.8, dvss = 0.0, ibias = 10e-6;
+   real  column_rail, scope_out;
+   logic clk, rst_n, scope_start, scope_range, scope_sample, scope_busy;
+
+   bucket_scope u_scope (
+       .AVDD   (avdd),
+       .AVSS   (avss),
+       .DVDD   (dvdd),
+       .DVSS   (dvss),
+       .VPROBE (column_rail),
+       .IBIAS  (ibias),
+       .OUT    (scope_out),
+       .CLK    (clk),
+       .RST_N  (rst_n),
+       .START  (scope_start),
+       .RANGE  (scope_range),
+       .SAMPLE (scope_sample),
+       .BUSY   (scope_busy)
+   );
+
+   // ADC sampling instant
+   always @(negedge scope_sample)
+       $display("%t OUT = %.4f V", $realtime, scope_out);
+
+It is compiled with the sequencer and run with the parameter files of one
+corner::
+
+   iverilog -g2012 -o chip_tb.vvp rtl/sequencer.sv model/bucket_scope.sv chip_tb.sv
+   vvp chip_tb.vvp +bucket_scope_r1=RUN/spec/capture/tt/model.par \
+                   +bucket_scope_r2=RUN/spec/capture_r2/tt/model.par
+
+7. Reconstruction
+=================
+
+Reconstruction inverts the channel equation of the model with the same figures.
+For each channel k the OUT sample at the SAMPLE fall gives the deviation seen
+by the cell,
+
+.. math::
+
+   y_k = F^{-1}\bigl(OUT_k - quiet\_out\_v[k] + F(0)\bigr) / gain[k]
+
+with F inverted over its monotonic span. The tracking pole is then undone with
+the slope of a quadratic through the channel and its nearest neighbours, so the
+rail at hold_k is y_k + tau_k dy/dt. ``python3 -m bucket_scope.reconstruction
+FIGURES.json RECORD.txt`` prints the 16 samples from a bench's figures and an
+OUT record.
+
+8. Layout
+=========
+
+The sampler array is the drawn core. It is drawn by one Magic script from the
+kit's device generators: 16 cells, a leading and three trailing dummy columns,
+the refbus switch, the park follower and the COL source in one row at a 15 µm
+pitch, 11,373 µm² in all (``make array``). The hold capacitors are drawn at one
+size and orientation, every hold node is shielded from every strobe but its
+own, and every follower has its own n-well on COL. The array has its own
+sign-off configuration, signoff/sample_array.toml, for DRC, LVS and its droop
+row, and is simulated as extracted in the capture, mismatch and droop benches
+of the macro.
+
+.. figure:: sample_array.png
+   :width: 700
+
+   The sampler array (``make array-png``).
+
+9. Open items
+=============
+
+The macro is not signed off while any row stands on the pending list of the
+sign-off configuration. The open items are the following.
+
+- The channel-to-channel gain spread exceeds 1.5 %. Channel 0 holds about 1 %
+  more gain than the others because no cell closes before its hold edge, and a
+  leading dummy cell that would give it the same history is not built.
+- The model against transistors row waits for the real-number model and the
+  model_error_mv figure of the capture bench.
+- The sequencer's self-checking bench and its reset test are not yet judged in
+  the sign-off configuration, and neither is the planted fault that releases
+  the clamp after the re-sample.
+- The cells are reset 0.5 to 1.2 mV above the settled VREF in the whole macro,
+  against a target of 0.1 mV.
+- The longer mismatch run holds 24 samples, not the 64 that ``make mc`` runs by
+  default.
+- The stretch rows for the range 2 capture error and for the offset after CDS
+  are missed. They gate nothing.
+
+The rows that the sign-off run did not meet are given in the following table,
+with the reason that the pending list gives.
+
+.. include:: records/open.rst
