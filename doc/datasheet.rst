@@ -288,19 +288,20 @@ The devices of ngspice are silent in a transient run, so the kT/C noise that
 the hold edge freezes is an estimate from a .noise analysis of one cell. The
 deck holds the cell's switch on, with SBUS at VREF behind the 100 Ω output
 resistance of the bus, and integrates the noise at the hold node from 1 Hz to
-1 THz, far beyond the tracking pole of about 1.5 GHz. An ideal 333 Ω and 0.3 pF
-over the same band give √(kT/C), which shows that the band holds the whole
-pole. A channel holds two independent samples on its capacitor, the signal and
-the reference, so its noise at the rail is √2 times one sample over the hold
-gain. The estimate is given in the following table (``make ktc``, schematic
-cell at tt and 27 C).
+1 THz, far beyond the tracking pole of about 1.5 GHz. The node's capacitance
+and the switch's on resistance come from the node's admittance at 1 MHz. An
+ideal 333 Ω and 0.3 pF over the same band give √(kT/C), which shows that the
+band holds the whole pole. A channel holds two independent samples on its
+capacitor, the signal and the reference, so its noise at the rail is √2 times
+one sample over the hold gain of the capture records. The estimate is given in
+the following table (``make ktc``, schematic sample cell at tt and 27 C).
 
 .. include:: records/ktc.rst
 
-The kit's switch model gives less channel noise in triode than the thermal
-noise of the resistance that it presents, so the estimate falls a few percent
-below √(kT/C) of the node. With the switch replaced by a resistor of its on
-resistance, the same deck gives √(kT/C) of the node.
+The estimate falls a few percent below √(kT/C) of the node because the kit's
+switch model gives less channel noise in triode than the thermal noise of its
+on resistance. With a resistor in place of the switch, the same cell gives
+√(kT/C) of the node less the switch's own capacitance.
 
 5. Transfer curve
 =================

@@ -61,7 +61,7 @@ def test_row_table(run_records):
     assert names[:3] == ["function_typ", "capture_error_r1", "capture_error_r2"]
     assert len(names) == 17
     spread = one(run_records.rows, row="gain_spread")
-    assert spread["high"] == 1.5 and spread["low"] is None
+    assert spread["high"] == 1.5 and spread["low"] is None and spread["limit"] == "at most 1.5"
     assert spread["worst"] == pytest.approx(1.9287) and spread["where"] == "tt sample 2"
     window = one(run_records.rows, row="strobe_window")
     assert (window["low"], window["high"]) == (6.4, 9.6)
@@ -322,6 +322,14 @@ def test_garbled_line(run_copy, name, start, line, message):
         recs.read_run(run_copy, ROOT, MC)
 
 
+def test_table_limit_outside_configuration(run_copy):
+    path = run_copy / "spec" / "table.md"
+    path.write_text(path.read_text().replace("| at least 6.4, at most 9.6 |",
+                                             "| at least 6.4, at most 9.7 |"))
+    with pytest.raises(RecordError, match="limit 'at least 6.4, at most 9.7'"):
+        recs.read_run(run_copy, ROOT, MC)
+
+
 def test_table_row_outside_configuration(run_copy):
     path = run_copy / "spec" / "table.md"
     path.write_text(path.read_text().replace("| 16 times the mean", "| sixteen times the mean"))
@@ -355,8 +363,9 @@ def test_command_line_fails_with_a_message(tmp_path, capsys):
 def test_ktc_log():
     items = {item["figure"]: item["value"]
              for item in recs.read_ktc_log(CASES / "ktc_noise_log.txt")}
-    assert items == {"hold_noise_uv": 108.706, "hold_cap_ff": 318.056, "ktc_node_uv": 114.146,
-                     "ktc_300f_uv": 117.53, "reference_rc_uv": 117.438}
+    assert items == {"hold_noise_uv": 108.706, "hold_cap_ff": 318.056, "switch_on_ohm": 233.29,
+                     "ktc_node_uv": 114.146, "ktc_300f_uv": 117.53,
+                     "resistor_switch_uv": 115.54, "reference_rc_uv": 117.438}
 
 
 def test_ktc_record(run_records, tmp_path):
