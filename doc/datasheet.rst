@@ -226,7 +226,8 @@ table, with its margin to the limit.
 The capture benches apply a damped 100 MHz ring with a 10 ns decay to the rail,
 defined by its first peak (200 mV on range 1, 450 mV on range 2), and
 reconstruct the 16 samples from OUT. The following table gives their figures at
-each corner and range, referred to the rail unless a unit says otherwise.
+each corner and range. The capture error and the ring are referred to the rail,
+while the quiet SBUS level, VREF and the cell reset are levels of those nodes.
 
 .. include:: records/capture.rst
 
@@ -322,10 +323,10 @@ corner).
 
    OUT against the rail deviation, range 1 and range 2.
 
-Each channel also has its own figures, measured in the quiet and stepped
-whole-macro runs of the same bench: its opening and hold instants, its tracking
-time constant, its gain on the curve and its quiet OUT. Their spread is
-summarised in the following table.
+Each channel also has its own figures. Its opening and hold instants and its
+quiet OUT come from the quiet whole-macro run of the same bench, its gain on
+the curve from a stepped whole-macro run, and its tracking time constant from a
+block run of the cell. Their spread is summarised in the following table.
 
 .. include:: records/channels.rst
 
