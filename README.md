@@ -133,14 +133,30 @@ The Makefile has the following targets.
 | array-lvs | DRC and LVS of the drawn array (`signoff run signoff/sample_array.toml --only drc,lvs`) |
 | array-pex | capture bench at tt with the extracted array in the macro |
 | array-png | the layout picture doc/sample_array.png |
+| model     | self-check of the real-number model in Icarus, on a ramp and a step against closed-form answers |
+| model-records | rail sweep and 200 rings on the model, recorded in doc/model_records.md |
+| seq       | the sequencer's testbench and reset test around the model, then its OpenROAD flow with the slack and route figures |
 | records   | regenerates doc/records and the results table above from the sign-off run in build/signoff/bucket_scope |
 | ktc       | the kT/C noise deck at tt, recorded in doc/records |
 | datasheet | plots from doc/records (matplotlib), then build/doc/datasheet.html from doc/datasheet.rst (docutils), with no simulation |
-| test      | the tests of the measurement and reconstruction code |
+| test      | the tests of the measurement, reconstruction, model and record code |
 
 CI runs `.ci/run`, which netlists every schematic, draws the array, runs
 `make setup test`, runs `signoff run` whole on signoff/bucket_scope.toml and
-on signoff/sample_array.toml, and prints signoff/pending.
+on signoff/sample_array.toml, and prints signoff/pending. The sign-off run of
+bucket_scope also runs the sequencer's bench and its flow (benches seq_bench and
+seq_flow) and the model against the transistors inside the capture benches.
+
+### 3.1 Real-number model
+
+model/bucket_scope.sv is a real-number SystemVerilog model of the macro with
+its ports, driven by the same sequencer RTL. Each channel is OUT_k = quiet_k +
+F(g_k y_k) - F(0), where y_k is the rail seen through cell k's tracking pole
+from its opening to its hold instant, F is the cubic transfer curve and g_k the
+channel's gain, all measured by the capture bench at the same corner, which
+writes them into its run folder as model.par. Reconstruction inverts the same
+equation. The datasheet gives the ports, the parameter file and an example of
+its use in a chip testbench.
 
 ## 4. Tools
 
@@ -152,8 +168,10 @@ SIGNOFF OPEN for signoff/bucket_scope.toml and SIGNOFF PASS for the drawn
 array's own configuration, signoff/sample_array.toml.
 
 It also needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation
-(d_cosim, ivlng), xschem, Icarus Verilog, Magic, netgen and KLayout, the
-SKY130 PDK under $PDK_ROOT, and Python 3 with NumPy and pytest.
+(d_cosim, ivlng), xschem, Icarus Verilog 13, Magic, netgen and KLayout, the
+SKY130 PDK under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME with
+OpenROAD and a Yosys that has read_slang built in, and Python 3 with NumPy,
+pytest, matplotlib and docutils (`make setup`).
 
 ## 5. Simulation time
 
