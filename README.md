@@ -142,7 +142,7 @@ The Makefile has the following targets.
 | test      | the tests of the measurement, reconstruction, model and record code |
 
 CI runs `.ci/run`, which netlists every schematic, draws the array, runs
-`make setup test`, runs `signoff run` whole on signoff/bucket_scope.toml and
+`make setup test` and `make model seq datasheet`, runs `signoff run` whole on signoff/bucket_scope.toml and
 on signoff/sample_array.toml, and prints signoff/pending. The sign-off run of
 bucket_scope also runs the sequencer's bench and its flow (benches seq_bench and
 seq_flow) and the model against the transistors inside the capture benches.
