@@ -158,11 +158,11 @@ def test_ring_phase(ring_program):
 
 def test_agreement_with_transistors_at_tt(ring_program):
     # The equation leaves the same residual here as in the capture bench's own
-    # reconstruction, whose error was 3.41 mV rms.
+    # run, whose model_error_mv was 1.41 mV rms.
     figures, vrail = read_params(TT[1], FIRE_NS)
     out = model.simulate_ring(ring_program, TT[1], 1, *TT_RING[1], vrail)
     transistors = read_record((CASES / "capture_tt_r1_record.txt").read_text())
-    assert 3.0 < agreement_mv(figures, out, transistors) < 3.8
+    assert agreement_mv(figures, out, transistors) == pytest.approx(1.415, abs=0.02)
 
 
 def test_hold_outside_the_fine_steps(tmp_path, ring_program):
