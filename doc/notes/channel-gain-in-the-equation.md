@@ -51,7 +51,11 @@ and in reconstruction, and it also takes in channel 0's 1 % higher gain.
 
 Applied to the records of the same runs, the range 1 capture error falls to
 1.45, 1.18 and 1.66 mV rms at tt, ss_cold and ff_hot, and range 2 at tt from
-7.63 to 4.33 mV rms. What remains is the difference between the ring's loss and
+7.63 to 4.33 mV rms. In the capture benches of the next sign-off run (extracted
+array, schematic elsewhere) the range 1 capture error is 1.46, 1.20 and
+1.65 mV rms, the model agrees with the transistors to 1.41, 1.07 and 1.64 mV
+rms, and the range 2 capture error is 4.36, 3.98 and 4.61 mV rms, which meets
+its 7.5 mV stretch row. What remains is the difference between the ring's loss and
 the DC loss (about 1 %) and a tracking time constant about 20 ps longer in the
 strobe sequence than in the tracking run. Each capture bench now takes three
 whole-macro runs instead of two, about 2.4 CPU-minutes more at each corner.
