@@ -456,18 +456,12 @@ sign-off configuration. The open items are the following.
 
 - The channel-to-channel gain spread exceeds 1.5 %. Channel 0 holds about 1 %
   more gain than the others because no cell closes before its hold edge, and a
-  leading dummy cell that would give it the same history is not built.
-- The model against transistors row waits for the real-number model and the
-  model_error_mv figure of the capture bench.
-- The sequencer's self-checking bench and its reset test are not yet judged in
-  the sign-off configuration, and neither is the planted fault that releases
-  the clamp after the re-sample.
-- The cells are reset 0.5 to 1.2 mV above the settled VREF in the whole macro,
-  against a target of 0.1 mV.
-- The longer mismatch run holds 24 samples, not the 64 that ``make mc`` runs by
-  default.
-- The stretch rows for the range 2 capture error and for the offset after CDS
-  are missed. They gate nothing.
+  leading dummy cell that would give it the same history is not built. Four
+  repairs are recorded in the design notes.
+- VREF ends the first re-sample cycle 0.24 mV low at ff_hot, after the first
+  SAMPLE switches the ADC's load onto OUT, against the 0.1 mV budget of the
+  bias section. It ends every re-sample cycle within 0.035 mV at tt.
+- The stretch row for the offset after CDS is missed. It gates nothing.
 
 The rows that the sign-off run did not meet are given in the following table,
 with the reason that the pending list gives.
