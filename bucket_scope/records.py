@@ -523,7 +523,7 @@ def read_run(run, project=".", mismatch_record=None):
     spec = run / "spec"
     records = Records(
         run={"configuration": str(configuration), "folder": str(folder), "version": str(version),
-             "verdict": str(verdict),
+             "verdict": f"{verdict} under --release" if report.get("release") else str(verdict),
              "report": hashlib.sha256(report_text.encode()).hexdigest()[:12],
              "array": array, "corners": " ".join(corners)},
         rows=read_rows(spec, specs, array),
