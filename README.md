@@ -52,8 +52,9 @@ The sources are laid out as follows.
 
 ## 2. Results
 
-Every figure below was made by `signoff run signoff/bucket_scope.toml` with
-the bench named, at the corner named. The sampler array is simulated as
+Every figure below was made by `signoff run --release signoff/bucket_scope.toml`
+with the bench named, at the corner named, and copied from that run by
+`make records`. The sampler array is simulated as
 extracted from its Magic layout (capacitance only), and every other block from
 its schematic. ss_cold is ss at 1.62 V and -20 C, ff_hot is ff at 1.98 V and
 85 C. The mismatch figures are the worst of 8 fixed-seed samples at tt, with
@@ -163,9 +164,17 @@ its use in a chip testbench.
 The project needs the sign-off command `signoff`, which judges every row
 against the locked limits. Only a run whose last line is SIGNOFF PASS is
 signed off. A run that ends in SIGNOFF OPEN has every failure listed in
-signoff/pending, and the macro is not signed off. The current verdict is
-SIGNOFF OPEN for signoff/bucket_scope.toml and SIGNOFF PASS for the drawn
-array's own configuration, signoff/sample_array.toml.
+signoff/pending, and the macro is not signed off. `.ci/run` gives SIGNOFF OPEN
+for signoff/bucket_scope.toml and SIGNOFF PASS for the drawn array's own
+configuration, signoff/sample_array.toml.
+
+With the release bars, where nothing may stay open, the verdicts are as
+follows.
+
+| Configuration | `signoff run --release` |
+|---------------|-------------------------|
+| signoff/bucket_scope.toml | SIGNOFF FAIL: the spec check fails on gain_spread (1.93 % against 1.5 %, open in signoff/pending). The same run also named the pending row of model_agreement, whose row it met (1.64 mV at worst against 3 mV), and that row has since been removed. |
+| signoff/sample_array.toml | SIGNOFF PASS |
 
 It also needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation
 (d_cosim, ivlng), xschem, Icarus Verilog 13, Magic, netgen and KLayout, the
