@@ -211,6 +211,10 @@ swing on OUT around VCM.
 
 .. include:: records/run.rst
 
+The tables of this section are the records that ``make records`` copies from
+that run into doc/records, and the plots are drawn from the same records by
+``make datasheet``, which also builds this document.
+
 The strobe and OTA rows are figures of the schematics, and the sequencer rows
 come from its Icarus bench and its OpenROAD flow. The model
 agreement row compares the real-number model with the transistors of the
