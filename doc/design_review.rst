@@ -380,7 +380,8 @@ findings are given in the following table.
        step in either order. The sequencer bench reported two failures.
      - The capture conditions are judged once at the BUSY rise and held until
        the next, and the output level no longer depends on BUSY itself.
-     - seq_bench, failures (0 with the fix).
+     - seq_bench, failures (0 with the fix); note "Model OUT at the BUSY
+       rise".
    * - F14
      - moderate
      - The 0.1 mV budget of the bias section is for VREF at the end of a
