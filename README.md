@@ -85,10 +85,10 @@ the least in parentheses.
 
 Open rows and parts are listed in signoff/pending with their reasons, and
 the design review record keeps the review findings with the runs that cover them.
-Over 24 fixed-seed mismatch samples at tt (`make mc MC_SAMPLES=24`, recorded
-in the mismatch record), the offset after CDS is 2.2 to 4.6 mV, mean 3.0 mV,
-and the gain spread 0.84 to 2.22 %, mean 1.58 %, with 15 samples above 1.5 %;
-the offset before CDS is 33 to 63 mV.
+Over 64 fixed-seed mismatch samples at tt (`make mc`, recorded in the
+mismatch record, extracted array), the offset after CDS is 1.9 to 4.6 mV,
+mean 2.9 mV, and the gain spread 0.84 to 2.35 %, mean 1.69 %, with 43 samples
+above 1.5 %; the offset before CDS is 27 to 64 mV.
 The block benches at the crossings of process, supply, temperature and the
 passives are recorded in the crossing record that `make crossings` writes (schematic).
 
