@@ -191,6 +191,9 @@ otherwise idle). A tolerance of 1e-4 took 33 % longer in a 3.4 us run of the
 same deck, so about 110 s is expected for the whole run. The same 8.7 us run at
 1e-4 took 278 s of user time while eight other runs shared the 8 cores, which
 is the load that a sign-off run puts on the machine. The tighter tolerance
-removes errors of a few millivolts at OUT. The whole of `.ci/run` took 18 minutes 3 seconds on 8 cores, 127 CPU-minutes
-in all (user time), most of it in the 16 whole-macro runs of the mismatch
-bench, which on a 2-core machine is about 65 minutes.
+removes errors of a few millivolts at OUT. Each capture bench runs five
+transients in series (tracking, chain, quiet, stepped and ring runs), three of
+them of the whole macro, and the model in Icarus. The whole of `.ci/run` took
+26 minutes 4 seconds on 8 cores, 162.5 CPU-minutes in all (user time), most of
+it in the 18 whole-macro runs of the capture benches and the 16 of the mismatch
+bench, which on a 2-core machine is about 82 minutes.
