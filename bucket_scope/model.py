@@ -204,24 +204,14 @@ def _record(values, name):
     return [float(value) for value in values]
 
 
-def referred_v(figures, out_v, k):
-    """OUT of channel k referred to the rail through the curve and its gain."""
-    quiet = recon.transfer(figures.curve, 0.0)
-    try:
-        deviation = recon.invert(figures.curve, out_v - figures.quiet_out_v[k] + quiet,
-                                 figures.span_v)
-    except RecordError as error:
-        raise RecordError(f"channel {k}: {error}") from error
-    return deviation / figures.gain[k]
-
-
 def agreement_mv(figures, model_out_v, transistor_out_v):
     """Model against transistors, rms over the channels and referred to the rail."""
     figures.check()
     model = _record(model_out_v, "model OUT")
     transistors = _record(transistor_out_v, "transistor OUT")
-    squares = [(referred_v(figures, model[k], k) - referred_v(figures, transistors[k], k)) ** 2
-               for k in range(CHANNELS)]
+    model = recon.on_curve(figures.curve, figures.quiet_out_v, model, figures.span_v)
+    transistors = recon.on_curve(figures.curve, figures.quiet_out_v, transistors, figures.span_v)
+    squares = [((model[k] - transistors[k]) / figures.gain[k]) ** 2 for k in range(CHANNELS)]
     return 1e3 * math.sqrt(sum(squares) / CHANNELS)
 
 

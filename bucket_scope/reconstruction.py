@@ -190,18 +190,25 @@ def slope_at(times, values, k):
             + y2 * (2 * x - x0 - x1) / ((x2 - x0) * (x2 - x1)))
 
 
+def on_curve(curve, quiet_out_v, out_v, span_v):
+    """Rail deviation on the curve that gives each channel's OUT above its quiet level."""
+    quiet_out_v = _numbers(list(quiet_out_v), "quiet OUT", CHANNELS)
+    out_v = _numbers(list(out_v), "OUT record", CHANNELS)
+    quiet = transfer(curve, 0.0)
+    deviations = []
+    for k in range(CHANNELS):
+        try:
+            deviations.append(invert(curve, out_v[k] - quiet_out_v[k] + quiet, span_v))
+        except RecordError as error:
+            raise RecordError(f"channel {k}: {error}") from error
+    return deviations
+
+
 def reconstruct(figures, out_v):
     """Rail deviation at each hold instant, as (t_ns, volts)."""
     figures.check()
-    out_v = _numbers(list(out_v), "OUT record", CHANNELS)
-    quiet = transfer(figures.curve, 0.0)
-    seen = []
-    for k in range(CHANNELS):
-        try:
-            seen.append(invert(figures.curve, out_v[k] - figures.quiet_out_v[k] + quiet,
-                               figures.span_v) / figures.gain[k])
-        except RecordError as error:
-            raise RecordError(f"channel {k}: {error}") from error
+    seen = [value / gain for value, gain in
+            zip(on_curve(figures.curve, figures.quiet_out_v, out_v, figures.span_v), figures.gain)]
 
     # Undo the tracking pole
     samples = []
@@ -218,20 +225,10 @@ def rms_error_mv(samples, stimulus):
 
 def channel_gains(curve, quiet_out_v, stepped_out_v, step_v, span_v):
     """Each channel's gain on the curve, from a capture of a rail held at step_v."""
-    quiet_out_v = _numbers(list(quiet_out_v), "quiet OUT", CHANNELS)
-    stepped_out_v = _numbers(list(stepped_out_v), "stepped OUT", CHANNELS)
     step_v = _number(step_v, "step_v")
     if abs(step_v) < 1e-3:
         raise RecordError(f"a step of {step_v} V gives no gain")
-    quiet = transfer(curve, 0.0)
-    gains = []
-    for k in range(CHANNELS):
-        try:
-            seen = invert(curve, stepped_out_v[k] - quiet_out_v[k] + quiet, span_v)
-        except RecordError as error:
-            raise RecordError(f"channel {k}: {error}") from error
-        gains.append(seen / step_v)
-    return gains
+    return [seen / step_v for seen in on_curve(curve, quiet_out_v, stepped_out_v, span_v)]
 
 
 def fit_cubic(levels_v, out_v):
