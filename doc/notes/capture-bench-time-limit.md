@@ -12,7 +12,7 @@ gain in the channel equation"). The bench had a limit of 20 minutes.
 A `.ci/run` on a clean clone was started while a 64-sample mismatch run used 7
 of the 8 cores, so the load stood near 16. Every capture and capture_r2 run hit
 its 20-minute limit, and the verdict was SIGNOFF FAIL with the capture rows
-unmeasured. Alone on the machine the same benches finished in about 12 minutes
+unmeasured. Alone on the machine the same benches finished in 13 minutes (758 to 800 s)
 of wall time with the whole sign-off run beside them.
 
 ## 3. Fix
