@@ -36,8 +36,8 @@ def main():
     curve = recon.fit_cubic(chain["levels_v"], chain["out_v"])
     hold_gain = blocks.hold_gain(chain)
 
-    # Quiet whole-macro run
-    quiet = macro.measure(macro.simulate(setup, macro.quiet(), range_select, "quiet"),
+    # Quiet whole-macro run, the ADC starting from AVSS as after a calibration
+    quiet = macro.measure(macro.simulate(setup, macro.quiet(), range_select, "quiet", "avss"),
                           setup.vdd, setup.dvdd)
     reset_dev_v = (quiet["vref_v"] - quiet["sbus_quiet_v"]) / hold_gain
     span_v = 2.4 * blocks.full_scale_v(range_select)
@@ -45,21 +45,23 @@ def main():
     # Stepped whole-macro run: each channel's gain on the curve, which takes in
     # the charge that opening cells draw from SBUS and the readout in place
     step_v = STEP_FS * blocks.full_scale_v(range_select)
-    stepped = macro.measure(macro.simulate(setup, macro.step(step_v, STEP_NS), range_select, "step"),
+    stepped = macro.measure(macro.simulate(setup, macro.step(step_v, STEP_NS), range_select, "step",
+                                           "avss"),
                             setup.vdd, setup.dvdd)
     gain = recon.channel_gains(curve, quiet["out_v"], stepped["out_v"], step_v, span_v)
 
-    # Ring whole-macro run
+    # Ring whole-macro run, the ADC starting from the other rail
     amplitude = recon.ring_amplitude(FIRST_PEAK_V[range_select])
     t0_ns = quiet["hold_ns"][0] - LEAD_NS
     stimulus = recon.ring(amplitude, t0_ns)
     (t_peak, v_peak), (t_trough, v_trough) = recon.ring_extremes(amplitude, t0_ns)
-    ringing = macro.measure(macro.simulate(setup, macro.ring(amplitude, t0_ns), range_select, "ring"),
+    ringing = macro.measure(macro.simulate(setup, macro.ring(amplitude, t0_ns), range_select, "ring",
+                                           "avdd"),
                             setup.vdd, setup.dvdd)
 
     # Reconstruction with the same figures
     figures = recon.Figures(curve=curve, quiet_out_v=quiet["out_v"], hold_ns=quiet["hold_ns"],
-                            open_ns=quiet["open_ns"], tau_ns=[tau_ns] * recon.CHANNELS,
+                            open_ns=quiet["open_ns"], tau_ns=tau_ns,
                             gain=gain, reset_dev_v=reset_dev_v, span_v=span_v,
                             source="extracted layout" if setup.defines("sample_array") else "schematic",
                             corner=setup.corner, range=args.range).check()
@@ -94,7 +96,7 @@ def main():
     figure("vref_excursion_mv", 1e3 * quiet["vref_excursion_v"])
     figure("cell_reset_offset_mv", 1e3 * (quiet["cell_reset_v"] - quiet["vref_v"]))
     figure("vref_resample_mv", 1e3 * quiet["vref_resample_v"])
-    figure("tau_track_ps", 1e3 * tau_ns)
+    figure("tau_track_ps", 1e3 * max(tau_ns))
     figure("hold_gain", hold_gain)
     for n, c in enumerate(curve):
         figure(f"curve_c{n}", c)
@@ -103,7 +105,16 @@ def main():
     figure("first_peak_channel", min(range(recon.CHANNELS), key=lambda k: abs(quiet["hold_ns"][k] - t_peak)))
     figure("first_trough_channel", min(range(recon.CHANNELS), key=lambda k: abs(quiet["hold_ns"][k] - t_trough)))
     figure("window_ns", 16 * (quiet["hold_ns"][-1] - quiet["hold_ns"][0]) / 15)
+    # Channel 0 against the others, and the offsets along the array, without mismatch
+    others = sum(gain[1:]) / (recon.CHANNELS - 1)
+    figure("gain_00_dev_pct", 100 * abs(gain[0] / others - 1))
+    slope = curve[1]
+    mean_out = sum(quiet["out_v"]) / recon.CHANNELS
+    offsets_mv = [1e3 * (q - mean_out) / slope for q in quiet["out_v"]]
+    figure("offset_after_cds_mv", max(abs(x) for x in offsets_mv))
     for k, (t, value) in enumerate(samples):
+        figure(f"tau_{k:02d}_ps", 1e3 * tau_ns[k])
+        figure(f"offset_{k:02d}_mv", offsets_mv[k])
         figure(f"hold_{k:02d}_ns", t)
         figure(f"stimulus_{k:02d}_mv", 1e3 * stimulus(t))
         figure(f"sample_{k:02d}_mv", 1e3 * value)

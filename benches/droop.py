@@ -26,7 +26,7 @@ def main():
         chain = blocks.chain(setup, range_select)
         hold_gain = blocks.hold_gain(chain)
         run = macro.measure(macro.simulate(setup, macro.step(scale, STEP_NS), range_select,
-                                           f"full_scale_r{range_select + 1}"),
+                                           f"full_scale_r{range_select + 1}", "avss"),
                             setup.vdd, setup.dvdd)
         droop = droop_mv(run["hold15_v"], hold_gain)
         worst = max(worst, droop)

@@ -34,7 +34,7 @@ abridge_in [clk_a rstn_a start_a range_a] [clk_d rstn_d start_d range_d] bridge_
 * Sequencer
 * ------------------------------------------------------------------------------
 aseq [clk_d rstn_d start_d range_d]
-+ [busy_d sample_d busy_a_d sink_en_d arm_d discharge_d precharge_d refbus_d
++ [busy_d sample_d busy_a_d sink_en_d arm_d open_d discharge_d precharge_d refbus_d
 +  fire_d clamp_d range_r2_d park_d
 +  mux15_d mux14_d mux13_d mux12_d mux11_d mux10_d mux9_d mux8_d
 +  mux7_d mux6_d mux5_d mux4_d mux3_d mux2_d mux1_d mux0_d
@@ -42,13 +42,13 @@ aseq [clk_d rstn_d start_d range_d]
 +  rs7_d rs6_d rs5_d rs4_d rs3_d rs2_d rs1_d rs0_d] sequencer
 
 * Standard-cell outputs on DVDD: 80 ps edges, not the 1 ns bridge default.
-abridge_out [busy_d sample_d busy_a_d sink_en_d arm_d discharge_d precharge_d refbus_d
+abridge_out [busy_d sample_d busy_a_d sink_en_d arm_d open_d discharge_d precharge_d refbus_d
 +  fire_d clamp_d range_r2_d park_d
 +  mux15_d mux14_d mux13_d mux12_d mux11_d mux10_d mux9_d mux8_d
 +  mux7_d mux6_d mux5_d mux4_d mux3_d mux2_d mux1_d mux0_d
 +  rs15_d rs14_d rs13_d rs12_d rs11_d rs10_d rs9_d rs8_d
 +  rs7_d rs6_d rs5_d rs4_d rs3_d rs2_d rs1_d rs0_d]
-+ [busy sample busy_a sink_en arm discharge precharge refbus
++ [busy sample busy_a sink_en arm open discharge precharge refbus
 +  fire clamp range_r2 park
 +  mux15 mux14 mux13 mux12 mux11 mux10 mux9 mux8
 +  mux7 mux6 mux5 mux4 mux3 mux2 mux1 mux0
@@ -59,7 +59,7 @@ abridge_out [busy_d sample_d busy_a_d sink_en_d arm_d discharge_d precharge_d re
 * ------------------------------------------------------------------------------
 * Analog core
 * ------------------------------------------------------------------------------
-xcore vprobe ibias out busy_a sink_en arm discharge precharge refbus fire clamp range_r2 park
+xcore vprobe ibias out busy_a sink_en arm open discharge precharge refbus fire clamp range_r2 park
 + mux0 mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 mux9 mux10 mux11 mux12 mux13 mux14 mux15
 + rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14 rs15
 + avdd 0 bucket_scope_core

@@ -31,8 +31,8 @@ def main():
     hold_gain = blocks.hold_gain(chain)
 
     # Quiet and stepped captures
-    quiet = macro.measure(macro.simulate(setup, macro.quiet(), 0, "quiet"), setup.vdd, setup.dvdd)
-    stepped = macro.measure(macro.simulate(setup, macro.step(STEP_V, STEP_NS), 0, "step"),
+    quiet = macro.measure(macro.simulate(setup, macro.quiet(), 0, "quiet", "avss"), setup.vdd, setup.dvdd)
+    stepped = macro.measure(macro.simulate(setup, macro.step(STEP_V, STEP_NS), 0, "step", "avss"),
                             setup.vdd, setup.dvdd)
 
     after_mv = 1e3 * worst_from_mean(quiet["out_v"]) / out_gain

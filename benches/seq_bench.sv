@@ -17,7 +17,9 @@ module seq_bench;
     localparam int  CAPTURES_WHOLE = 6;
 
     localparam int  CYCLE_PRECHARGE = 1;
+    localparam int  CYCLE_RELEASE   = 2;
     localparam int  CYCLE_FIRE      = 3;
+    localparam int  CYCLE_DISARM    = 4;
     localparam int  CYCLE_PARK      = 5;
     localparam int  CYCLE_READ      = 6;
     localparam int  CYCLE_LAST      = 85;
@@ -63,6 +65,7 @@ module seq_bench;
     wire        busy_a    = dut.u_sequencer.busy_a;
     wire        sink_en   = dut.u_sequencer.sink_en;
     wire        arm       = dut.u_sequencer.arm;
+    wire        open      = dut.u_sequencer.open;
     wire        discharge = dut.u_sequencer.discharge;
     wire        precharge = dut.u_sequencer.precharge;
     wire        refbus    = dut.u_sequencer.refbus;
@@ -83,6 +86,8 @@ module seq_bench;
     int   expected_cycle  = -1;
     logic expected_range  = 1'b0;
     logic expected_sample = 1'b0;
+    logic expected_open   = 1'b0;
+    logic expected_sink   = 1'b0;
     int   capture_count   = 0;
     int   captures_whole  = 0;
 
@@ -215,9 +220,10 @@ module seq_bench;
         int c = expected_cycle;
         compare("BUSY",      busy,      c >= 0);
         compare("BUSY_A",    busy_a,    c >= 0);
-        compare("SINK_EN",   sink_en,   c >= CYCLE_PRECHARGE && c < CYCLE_PARK);
+        compare("SINK_EN",   sink_en,   expected_sink);
         compare("ARM",       arm,       c >= CYCLE_PRECHARGE && c < CYCLE_PARK);
-        compare("DISCHARGE", discharge, c == 0 || c >= CYCLE_PARK);
+        compare("OPEN",      open,      expected_open);
+        compare("DISCHARGE", discharge, c == 0 || c >= CYCLE_DISARM);
         compare("PRECHARGE", precharge, c == CYCLE_PRECHARGE);
         compare("REFBUS",    refbus,    c == 0 || c >= CYCLE_PARK);
         compare("FIRE",      fire,      c == CYCLE_FIRE);
@@ -249,9 +255,13 @@ module seq_bench;
             check_rest();
         if (clk === 1'b1 && rst_n === 1'b1)
             advance();
-        if (clk === 1'b0)
+        if (clk === 1'b0) begin
             expected_sample = rst_n === 1'b1 && reading(expected_cycle) &&
                               (phase_of(expected_cycle) == 2 || phase_of(expected_cycle) == 3);
+            expected_open   = rst_n === 1'b1 && expected_cycle == CYCLE_RELEASE;
+            expected_sink   = rst_n === 1'b1 && (expected_cycle == CYCLE_PRECHARGE ||
+                                                 expected_cycle == CYCLE_RELEASE);
+        end
         if (was_reading && !reading(expected_cycle))
             read_end_ns = $realtime;
         #1 compare_all();
@@ -263,6 +273,8 @@ module seq_bench;
         expected_cycle  = -1;
         expected_range  = 1'b0;
         expected_sample = 1'b0;
+        expected_open   = 1'b0;
+        expected_sink   = 1'b0;
         #1 compare_all();
     end
 
@@ -285,13 +297,16 @@ module seq_bench;
     int          pulses          = 0;
     bit          interrupted     = 1'b0;
 
+    bit          fire_fell       = 1'b0;
+    logic        last_fire       = 1'b0;
+
     always @(negedge clk)
         clk_fall_ns = $realtime;
 
     always @(negedge rst_n)
         interrupted = 1'b1;
 
-    always @(busy or busy_a or sink_en or arm or discharge or precharge or refbus or fire or
+    always @(busy or busy_a or sink_en or arm or open or discharge or precharge or refbus or fire or
              clamp or park or mux or resample or sample) begin : settle
         real changed_ns;
         changed_ns = $realtime;
@@ -314,6 +329,12 @@ module seq_bench;
             fail("PRECHARGE and DISCHARGE on together");
         if (fire === 1'b1 && arm !== 1'b1)
             fail("FIRE with the delay line not armed");
+        if (open === 1'b1 && (arm !== 1'b1 || sink_en !== 1'b1))
+            fail("OPEN with the delay line not armed or the sink off");
+        if (open === 1'b1 && (refbus === 1'b1 || discharge === 1'b1 || precharge === 1'b1))
+            fail("OPEN with refbus, discharge or precharge on");
+        if (sink_en === 1'b1 && discharge === 1'b1)
+            fail("SINK_EN with N1 discharged");
         if ($countones(mux) > 1)
             fail($sformatf("MUX %h selects more than one cell", mux));
         if (resample !== '0 && resample !== '1 && !(resample === mux && $countones(mux) == 1))
@@ -322,11 +343,17 @@ module seq_bench;
             fail("every cell re-sampled with a cell selected");
         if (busy_a !== busy)
             fail("BUSY_A differs from BUSY");
-        if (busy === 1'b0 && ({sink_en, arm, discharge, precharge, refbus, fire, park} !== '0 ||
+        if (busy === 1'b0 && ({sink_en, arm, open, discharge, precharge, refbus, fire, park} !== '0 ||
                                mux !== '0 || resample !== '0 || clamp !== 1'b1 || sample !== 1'b0))
             fail("a line is active or the clamp is open while BUSY is low");
         if (sample === 1'b1 && (clamp !== 1'b0 || $countones(mux) != 1))
             fail("SAMPLE high with no cell selected or the clamp on");
+
+        // OPEN must be low before FIRE falls, so no cell opens on the returning taps
+        fire_fell = fire !== 1'b1 && last_fire === 1'b1 && rst_n === 1'b1;
+        if (open === 1'b1 && fire_fell)
+            fail("OPEN still high when FIRE fell");
+        last_fire = fire;
 
         // Cell selection and clamp order
         selected = mux & ~last_mux;

@@ -76,6 +76,7 @@ module seq_reset;
         judge("BUSY_A",    dut.u_sequencer.busy_a,      1);
         judge("SINK_EN",   dut.u_sequencer.sink_en,     1);
         judge("ARM",       dut.u_sequencer.arm,         1);
+        judge("OPEN",      dut.u_sequencer.open,        1);
         judge("DISCHARGE", dut.u_sequencer.discharge,   1);
         judge("PRECHARGE", dut.u_sequencer.precharge,   1);
         judge("REFBUS",    dut.u_sequencer.refbus,      1);

@@ -8,7 +8,7 @@
 // hangs on vectors wider than 32 bits, so the lines leave in three vectors.
 module sequencer_cosim (
     input  logic [3:0]  controls,
-    output logic [11:0] lines,
+    output logic [12:0] lines,
     output logic [15:0] mux,
     output logic [15:0] resample
 );
@@ -18,11 +18,12 @@ module sequencer_cosim (
         .rst_n     (controls[2]),
         .start     (controls[1]),
         .range_sel (controls[0]),
-        .busy      (lines[11]),
-        .sample    (lines[10]),
-        .busy_a    (lines[9]),
-        .sink_en   (lines[8]),
-        .arm       (lines[7]),
+        .busy      (lines[12]),
+        .sample    (lines[11]),
+        .busy_a    (lines[10]),
+        .sink_en   (lines[9]),
+        .arm       (lines[8]),
+        .open      (lines[7]),
         .discharge (lines[6]),
         .precharge (lines[5]),
         .refbus    (lines[4]),

@@ -20,12 +20,16 @@ xbias     ibias busy_a busy_a_b vbn vbp vpre vref vcm avdd 0 bias
 * ------------------------------------------------------------------------------
 * Control lines
 * ------------------------------------------------------------------------------
-* The run starts from the operating point with BUSY_A and ARM high, the state
-* the sequencer leaves 200 ns after ARM, so no settling time is simulated.
+* The run starts from the operating point with BUSY_A, ARM and OPEN high, the
+* state the sequencer leaves 50 ns after OPEN, so no settling time is simulated.
 vbusy     busy_in    0  {dvdd}
 vrefbus   refbus_in  0  {dvdd}
 vpark     park_in    0  {dvdd}
 vfire     fire_in    0  pwl(0 0 1n 0 1.15n {dvdd} 18n {dvdd} 18.15n 0)
+
+* Every cell tracks from OPEN, which falls after the last trailing tap and
+* before FIRE falls, as in the capture cycle.
+vopen     open_in    0  pwl(0 {dvdd} 16n {dvdd} 16.15n 0)
 
 * ARM falls once the falling FIRE edge has left the last stage (34.5 ns at
 * ss_cold), as it does in the sequence.
@@ -40,6 +44,7 @@ xrrefbus  refbus_in  refbus  refbus_b  avdd 0 receiver
 xrpark    park_in    park    park_b    avdd 0 receiver
 xrfire    fire_in    fire    fire_b    avdd 0 receiver
 xrarm     arm_in     arm     arm_b     avdd 0 receiver
+xropen    open_in    open    open_b    avdd 0 receiver
 xrrs0     rs_even    rs0     rsb0      avdd 0 receiver
 xrrs1     rs_odd     rs1     rsb1      avdd 0 receiver
 xrrs2     rs_even    rs2     rsb2      avdd 0 receiver
@@ -60,7 +65,7 @@ xrrs15    rs_odd     rs15    rsb15     avdd 0 receiver
 * ------------------------------------------------------------------------------
 * Delay line and sampler array
 * ------------------------------------------------------------------------------
-xdut fire arm arm_b
+xdut fire arm arm_b open
 + rsb15 rsb14 rsb13 rsb12 rsb11 rsb10 rsb9 rsb8 rsb7 rsb6 rsb5 rsb4 rsb3 rsb2 rsb1 rsb0
 + vbn vbp
 + s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0
@@ -81,7 +86,7 @@ save v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v
 run
 
 * ------------------------------------------------------------------------------
-* Hold edges and tracking
+* Hold edges
 * ------------------------------------------------------------------------------
 meas tran vsupply avg v(avdd) from=0.2n to=0.9n
 let vhalf = vsupply/2
@@ -91,18 +96,13 @@ meas tran tfire when v(fire)=$&vhalf rise=1
 
 let cell  = vector(16)
 let hold  = vector(16)
-let track = vector(16)
 let fall  = vector(16)
 let k = 0
 while k < 16
-  meas tran topen  when v(s$&k)=$&vhalf rise=1
   meas tran tclose when v(s$&k)=$&vhalf fall=1
   meas tran tfall  trig v(s$&k) val=$&vhigh fall=1 targ v(s$&k) val=$&vlow fall=1
   let hold[k]  = tclose
-  let track[k] = tclose - topen
   let fall[k]  = tfall
-  let trackns  = 1e9*track[k]
-  echo "track_{$&k}_ns = $&trackns"
   let k = k + 1
 end
 
@@ -120,24 +120,19 @@ while k < 15
 end
 let interval_rms_ps = 1e12*sqrt(mean((gap - mean(gap))^2))
 let t_first_ns = 1e9*(hold[0] - tfire)
-let track_min_ns = 1e9*vecmin(track)
-let track_max_ns = 1e9*vecmax(track)
 let hold_fall_ps = 1e12*vecmax(fall)
 echo "window_ns = $&window_ns"
 echo "interval_ps = $&interval_ps"
 echo "interval_dev_ps = $&interval_dev_ps"
 echo "interval_rms_ps = $&interval_rms_ps"
 echo "t_first_ns = $&t_first_ns"
-echo "track_min_ns = $&track_min_ns"
-echo "track_max_ns = $&track_max_ns"
 echo "hold_fall_ps = $&hold_fall_ps"
 
 let d = 0
 while d < 3
-  meas tran topen  when v(sd$&d)=$&vhalf rise=1
   meas tran tclose when v(sd$&d)=$&vhalf fall=1
-  let sdns = 1e9*(tclose - topen)
-  echo "sd_track_{$&d}_ns = $&sdns"
+  let sdns = 1e9*(tclose - tfire)
+  echo "sd_hold_{$&d}_ns = $&sdns"
   let d = d + 1
 end
 

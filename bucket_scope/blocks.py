@@ -69,7 +69,7 @@ def array_line(strobes, muxes):
 
 
 def block_deck(setup, name, body, tran, vectors):
-    return (f"* {name}: block run\n"
+    return (f"bucket-scope {name} block run\n"
             f"{setup.includes()}"
             f"{body}\n"
             f".control\n"
@@ -83,42 +83,125 @@ def block_deck(setup, name, body, tran, vectors):
 # Tracking
 # -----------------------------------------------------------------------------
 
-def tracking(setup, range_select, step_v=0.05):
-    """Time constant from a rail step to a tracking cell's hold node, ns."""
-    step_at = 20.0
+TRACK_SINE_NS  = 7.0      # start of the rail sine
+TRACK_FIRE_NS  = 10.0
+TRACK_STOP_NS  = 30.0
+TRACK_SINE_HZ  = 300e6
+TRACK_SINE_FS  = 0.2      # sine amplitude, of full scale
+WINDOW_NS      = 1.0      # fit before each hold edge
+GUARD_NS       = 0.05     # fit ends this long before the edge
+LAG_LIMIT_NS   = 1.0
+
+
+def delay_line_lines():
+    """Delay line and strobe receivers of a block run, as wired in the core."""
+    resample_b = " ".join(["l_resample_b"] * CHANNELS)
+    strobes = " ".join(f"s{k}" for k in reversed(range(CHANNELS)))
+    return (f"xdelay l_fire l_arm l_arm_b l_open {resample_b} vbn vbp\n"
+            f"+ {strobes} sd2 sd1 sd0 avdd 0 delay_line\n")
+
+
+def tracking(setup, range_select):
+    """Each cell's tracking time constant at its own hold edge, ns.
+
+    Every cell opens with OPEN and closes at its own tap, as in a capture,
+    while a sine rides on the rail. Just before each hold edge the hold node
+    is fitted as a delayed, scaled copy of the probed rail plus a straight
+    line, and the delay is the cell's time constant with the bus as loaded
+    there.
+    """
+    scale = full_scale_v(range_select)
+    amplitude = TRACK_SINE_FS * scale
     lines = {
         "busy_a":    [(0, 1)],
         "sink_en":   [(0, 1)],
-        "precharge": [(0, 1), (5, 0)],
+        "arm":       [(0, 1)],
+        "open":      [(0, 1)],
+        "precharge": [(0, 1), (2, 0)],
         "discharge": [(0, 0)],
         "refbus":    [(0, 0)],
         "park":      [(0, 1)],
+        "resample":  [(0, 0)],
+        "fire":      [(0, 0), (TRACK_FIRE_NS, 1)],
         "range_r2":  [(0, range_select)],
-        "s0":        [(0, 1)],
-        "s1":        [(0, 1)],
-        "s2":        [(0, 1)],
     }
-    body = (FRONT_END + receivers(lines) + "\n" +
-            f"vrail rail 0 pwl(0 {{vrail}} {step_at}n {{vrail}} {step_at + 0.02}n {{vrail+{step_v}}})\n" +
-            array_line({0: "l_s0", 1: "l_s1", 2: "l_s2"}, {}))
-    vectors = ["v(xarray.xcell0.hold)", "v(sbus)"]
+    # Two copies in one run, one on a quiet rail and one with the sine, so the
+    # closing kicks that reach the open cells cancel in the difference.
+    fixture = (FRONT_END + receivers(lines) + "\n" + delay_line_lines() +
+               array_line({k: f"s{k}" for k in range(CHANNELS)}, {}).replace(" 0 0 0\n", " sd0 sd1 sd2\n"))
+    body = (".subckt track_fixture rail\n" + fixture + ".ends track_fixture\n"
+            "vquiet quiet 0 {vrail}\n"
+            f"vsine sine 0 sin({{vrail}} {amplitude:.6g} {TRACK_SINE_HZ:.6g} {TRACK_SINE_NS}n 0 0)\n"
+            "xquiet quiet track_fixture\n"
+            "xsine sine track_fixture\n" +
+            spice.OPTIONS)
+    holds = [f"v(x{copy}.xarray.xcell{k}.hold)" for copy in ("quiet", "sine") for k in range(CHANNELS)]
+    strobes = [f"v(xsine.s{k})" for k in range(CHANNELS)]
+    probes = ["v(xquiet.vprobe)", "v(xsine.vprobe)"]
+    names = setup.nodes(holds + strobes + probes)
     waves = spice.run(setup.folder, "tracking",
-                      block_deck(setup, "tracking", body, "tran 1p 40n 0 5p", vectors), vectors)
-    return time_constant(waves["time"] * 1e9, waves["v(xarray.xcell0.hold)"], step_at + 0.01)
+                      block_deck(setup, "tracking", body, f"tran 1p {TRACK_STOP_NS}n 0 5p", names),
+                      names)
+    time_ns = waves["time"] * 1e9
+    rail = waves["v(xsine.vprobe)"] - waves["v(xquiet.vprobe)"]
+    taus = []
+    for k in range(CHANNELS):
+        hold_ns = one_fall(time_ns, waves[names[2 * CHANNELS + k]], setup.vdd / 2,
+                           TRACK_FIRE_NS, TRACK_STOP_NS, f"S{k}")
+        difference = waves[names[CHANNELS + k]] - waves[names[k]]
+        delay = delay_fit(time_ns, rail, difference, hold_ns - GUARD_NS - WINDOW_NS,
+                          hold_ns - GUARD_NS)
+        taus.append(pole_from_delay(delay, TRACK_SINE_HZ))
+    return taus
 
 
-def time_constant(time_ns, wave, step_ns):
-    """Single-pole time constant of a step response: time to 63.2 %, ns."""
-    start = float(np.interp(step_ns - 1.0, time_ns, wave))
-    final = float(wave[-1])
-    if abs(final - start) < 1e-3:
-        raise WaveError("tracking: the node did not follow the step")
-    target = start + (1 - np.exp(-1)) * (final - start)
-    edge = "rise" if final > start else "fall"
-    found = [t for t in crossings(time_ns, wave, target, edge) if t > step_ns]
-    if not found:
-        raise WaveError("tracking: no 63 % crossing after the step")
-    return float(found[0] - step_ns)
+def one_fall(time_ns, wave, level, start, stop, what):
+    found = [t for t in crossings(time_ns, wave, level, "fall") if start <= t <= stop]
+    if len(found) != 1:
+        raise WaveError(f"tracking: {what} falls {len(found)} times in {start:.0f}..{stop:.0f} ns")
+    return float(found[0])
+
+
+def fit_residual(time_ns, reference, wave, start, stop, delay):
+    inside = (time_ns >= start) & (time_ns <= stop)
+    if inside.sum() < 20:
+        raise WaveError(f"tracking: too few points in {start:.3f}..{stop:.3f} ns")
+    t = time_ns[inside]
+    basis = np.column_stack([np.ones_like(t), t - t[0], np.interp(t - delay, time_ns, reference)])
+    coefficients, _, _, _ = np.linalg.lstsq(basis, wave[inside], rcond=None)
+    residual = wave[inside] - basis @ coefficients
+    return float(np.sum(residual ** 2)), float(coefficients[2])
+
+
+def pole_from_delay(delay_ns, frequency_hz):
+    """Time constant of the single pole whose phase delay at frequency_hz is delay_ns."""
+    omega = 2 * np.pi * frequency_hz * 1e-9
+    if not 0 < omega * delay_ns < np.pi / 2:
+        raise WaveError(f"tracking: a delay of {delay_ns:.3f} ns fits no single pole")
+    return float(np.tan(omega * delay_ns) / omega)
+
+
+def delay_fit(time_ns, reference, wave, start, stop):
+    """Delay of wave behind reference over start..stop, with free gain and a
+    free straight line, ns."""
+    grid = np.linspace(0.0, LAG_LIMIT_NS, 101)
+    costs = [fit_residual(time_ns, reference, wave, start, stop, d)[0] for d in grid]
+    best = int(np.argmin(costs))
+    if best in (0, len(grid) - 1):
+        raise WaveError(f"tracking: no delay within 0..{LAG_LIMIT_NS} ns fits the hold node")
+    low, high = grid[best - 1], grid[best + 1]
+    golden = (np.sqrt(5) - 1) / 2
+    for _ in range(40):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if fit_residual(time_ns, reference, wave, start, stop, left)[0] < \
+                fit_residual(time_ns, reference, wave, start, stop, right)[0]:
+            high = right
+        else:
+            low = left
+    delay = 0.5 * (low + high)
+    if fit_residual(time_ns, reference, wave, start, stop, delay)[1] <= 0:
+        raise WaveError("tracking: the hold node does not follow the rail")
+    return float(delay)
 
 
 # -----------------------------------------------------------------------------

@@ -68,17 +68,22 @@ def compile_sequencer(folder):
     return target
 
 
-def deck(setup, source, range_select, name, maxstep_ns=5.0):
+def deck(setup, source, range_select, name, adc_start, maxstep_ns=5.0):
+    """adc_start is "avss" or "avdd", the ADC capacitor's level before the first read."""
+    if adc_start not in ("avss", "avdd"):
+        raise ValueError(f"ADC start level {adc_start!r} is neither avss nor avdd")
+    adc_v = "0" if adc_start == "avss" else "{vdd}"
     tran = f"tran 0.1n {STOP_NS:.0f}n 0 {maxstep_ns}n\n"
     core = spice.ROOT / "spice" / "bucket_scope_core.spice"
     fixture = spice.ROOT / "benches" / "macro.spice"
-    return (f"* {name}: whole macro, range {range_select + 1}\n"
+    return (f"bucket-scope {name} run, whole macro, range {range_select + 1}, ADC from {adc_start}\n"
             f"{setup.includes()}"
             f".include {core}\n"
             f".param range={range_select}\n"
             f".include {fixture}\n"
             f".model sequencer d_cosim simulation=\"ivlng\" sim_args=[\"sequencer.vvp\"]\n"
             f"{source}\n"
+            f".ic v(adc)={adc_v}\n"
             f"{spice.OPTIONS}"
             f".control\n"
             f"set num_threads=1\n"
@@ -87,10 +92,10 @@ def deck(setup, source, range_select, name, maxstep_ns=5.0):
             f".end\n")
 
 
-def simulate(setup, source, range_select, name):
+def simulate(setup, source, range_select, name, adc_start):
     folder = setup.folder
     compile_sequencer(folder)
-    return spice.run(folder, name, deck(setup, source, range_select, name), VECTORS)
+    return spice.run(folder, name, deck(setup, source, range_select, name, adc_start), VECTORS)
 
 
 # -----------------------------------------------------------------------------

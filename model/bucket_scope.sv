@@ -36,7 +36,7 @@ module bucket_scope (
     // Sequencer
     // -------------------------------------------------------------------------
 
-    logic        busy_a, sink_en, arm, discharge, precharge, refbus;
+    logic        busy_a, sink_en, arm, open, discharge, precharge, refbus;
     logic        fire, clamp, range_r2, park;
     logic [15:0] mux, resample;
 
@@ -50,6 +50,7 @@ module bucket_scope (
         .busy_a    (busy_a),
         .sink_en   (sink_en),
         .arm       (arm),
+        .open      (open),
         .discharge (discharge),
         .precharge (precharge),
         .refbus    (refbus),

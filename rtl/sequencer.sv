@@ -16,6 +16,7 @@ module sequencer (
     output logic        busy_a,
     output logic        sink_en,
     output logic        arm,
+    output logic        open,
     output logic        discharge,
     output logic        precharge,
     output logic        refbus,
@@ -32,7 +33,9 @@ module sequencer (
     // ---------------------------------------------------------------------
 
     localparam logic [6:0] CYCLE_PRECHARGE = 7'd1;
+    localparam logic [6:0] CYCLE_RELEASE   = 7'd2;
     localparam logic [6:0] CYCLE_FIRE      = 7'd3;
+    localparam logic [6:0] CYCLE_DISARM    = 7'd4;
     localparam logic [6:0] CYCLE_PARK      = 7'd5;
     localparam logic [6:0] CYCLE_READ      = 7'd6;
     localparam logic [6:0] CYCLE_LAST      = 7'd85;
@@ -89,7 +92,7 @@ module sequencer (
     // Every core line is a flip-flop output decoded from the next state, so
     // no decoding glitch can reach an analog switch.
     logic        reading_next;
-    logic        busy_a_d, sink_en_d, arm_d, discharge_d, precharge_d;
+    logic        busy_a_d, arm_d, discharge_d, precharge_d;
     logic        refbus_d, fire_d, clamp_d, park_d;
     logic [15:0] mux_d, resample_d;
 
@@ -99,10 +102,9 @@ module sequencer (
         busy_a_d    = busy_next;
         precharge_d = busy_next && (cycle_next == CYCLE_PRECHARGE);
         fire_d      = busy_next && (cycle_next == CYCLE_FIRE);
-        sink_en_d   = busy_next && (cycle_next >= CYCLE_PRECHARGE) && (cycle_next < CYCLE_PARK);
-        arm_d       = sink_en_d;
-        discharge_d = busy_next && ((cycle_next == '0) || (cycle_next >= CYCLE_PARK));
-        refbus_d    = discharge_d;
+        arm_d       = busy_next && (cycle_next >= CYCLE_PRECHARGE) && (cycle_next < CYCLE_PARK);
+        discharge_d = busy_next && ((cycle_next == '0) || (cycle_next >= CYCLE_DISARM));
+        refbus_d    = busy_next && ((cycle_next == '0) || (cycle_next >= CYCLE_PARK));
         park_d      = busy_next && (cycle_next < CYCLE_READ);
         clamp_d     = !reading_next || (phase_next == PHASE_SELECT);
 
@@ -129,7 +131,6 @@ module sequencer (
             read_cell      <= '0;
             range_r2  <= 1'b0;
             busy_a    <= 1'b0;
-            sink_en   <= 1'b0;
             arm       <= 1'b0;
             discharge <= 1'b0;
             precharge <= 1'b0;
@@ -146,7 +147,6 @@ module sequencer (
             read_cell      <= read_cell_next;
             range_r2  <= range_next;
             busy_a    <= busy_a_d;
-            sink_en   <= sink_en_d;
             arm       <= arm_d;
             discharge <= discharge_d;
             precharge <= precharge_d;
@@ -156,6 +156,25 @@ module sequencer (
             park      <= park_d;
             mux       <= mux_d;
             resample  <= resample_d;
+        end
+    end
+
+    // ---------------------------------------------------------------------
+    // Tracking window on the falling clock
+    // ---------------------------------------------------------------------
+
+    // OPEN rises half a cycle into the release and falls half a cycle into the
+    // capture, after the last trailing tap and before FIRE falls, so no cell
+    // opens again when the taps return. SINK_EN rises half a cycle into the
+    // precharge and falls with OPEN, so the follower's sink is on only while
+    // it serves.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            open    <= 1'b0;
+            sink_en <= 1'b0;
+        end else begin
+            open    <= busy && (cycle == CYCLE_RELEASE);
+            sink_en <= busy && (cycle == CYCLE_PRECHARGE || cycle == CYCLE_RELEASE);
         end
     end
 

@@ -5,7 +5,7 @@
 * The sampler array comes with the cells, drawn or from spice/sample_array.spice.
 
 .subckt bucket_scope_core VPROBE IBIAS OUT
-+ BUSY_A SINK_EN ARM DISCHARGE PRECHARGE REFBUS FIRE CLAMP RANGE_R2 PARK
++ BUSY_A SINK_EN ARM OPEN DISCHARGE PRECHARGE REFBUS FIRE CLAMP RANGE_R2 PARK
 + MUX0 MUX1 MUX2 MUX3 MUX4 MUX5 MUX6 MUX7 MUX8 MUX9 MUX10 MUX11 MUX12 MUX13 MUX14 MUX15
 + RESAMPLE0 RESAMPLE1 RESAMPLE2 RESAMPLE3 RESAMPLE4 RESAMPLE5 RESAMPLE6 RESAMPLE7 RESAMPLE8 RESAMPLE9 RESAMPLE10 RESAMPLE11 RESAMPLE12 RESAMPLE13 RESAMPLE14 RESAMPLE15
 + AVDD AVSS
@@ -19,6 +19,7 @@
 xr_busy_a     BUSY_A      L_BUSY_A      L_BUSY_A_B      AVDD AVSS receiver
 xr_sink_en    SINK_EN     L_SINK_EN     L_SINK_EN_B     AVDD AVSS receiver
 xr_arm        ARM         L_ARM         L_ARM_B         AVDD AVSS receiver
+xr_open       OPEN        L_OPEN        L_OPEN_B        AVDD AVSS receiver
 xr_discharge  DISCHARGE   L_DISCHARGE   L_DISCHARGE_B   AVDD AVSS receiver
 xr_precharge  PRECHARGE   L_PRECHARGE   L_PRECHARGE_B   AVDD AVSS receiver
 xr_refbus     REFBUS      L_REFBUS      L_REFBUS_B      AVDD AVSS receiver
@@ -78,7 +79,7 @@ xbuffer N1 SBUS VPRE L_PRECHARGE L_PRECHARGE_B L_DISCHARGE L_SINK_EN L_SINK_EN_B
 * ------------------------------------------------------------------------------
 
 * Bus pins of the delay line run from bit 15 down to bit 0.
-xdelay L_FIRE L_ARM L_ARM_B
+xdelay L_FIRE L_ARM L_ARM_B L_OPEN
 + L_RESAMPLE15_B L_RESAMPLE14_B L_RESAMPLE13_B L_RESAMPLE12_B L_RESAMPLE11_B L_RESAMPLE10_B L_RESAMPLE9_B L_RESAMPLE8_B L_RESAMPLE7_B L_RESAMPLE6_B L_RESAMPLE5_B L_RESAMPLE4_B L_RESAMPLE3_B L_RESAMPLE2_B L_RESAMPLE1_B L_RESAMPLE0_B
 + VBN VBP
 + S15 S14 S13 S12 S11 S10 S9 S8 S7 S6 S5 S4 S3 S2 S1 S0

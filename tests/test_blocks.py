@@ -7,41 +7,74 @@ import re
 import numpy as np
 import pytest
 
-from bucket_scope.blocks import EDGE_NS, full_scale_v, pwl, time_constant
+from bucket_scope.blocks import EDGE_NS, delay_fit, full_scale_v, pole_from_delay, pwl
 from bucket_scope.waves import WaveError
 
-STEP_NS = 20.01
-TAU_NS  = 0.16
+SINE_HZ = 300e6
 
 
-def step_response(start_v, final_v, tau_ns=TAU_NS):
-    """Single-pole response on the 5 ps grid of the tracking run."""
-    time_ns = np.arange(0.0, 40.0, 0.005)
-    settled = 1.0 - np.exp(-np.clip(time_ns - STEP_NS, 0.0, None) / tau_ns)
-    return time_ns, start_v + (final_v - start_v) * settled
+def tracked(tau_ns, gain=0.33, drift=0.002):
+    """Rail sine on a 5 ps grid, and a node that follows it through one pole."""
+    time_ns = np.arange(0.0, 30.0, 0.005)
+    omega = 2 * np.pi * SINE_HZ * 1e-9
+    rail = 0.05 * np.sin(omega * time_ns)
+    # steady-state single-pole response, plus a slow drift
+    phase = np.arctan(omega * tau_ns)
+    scale = gain / np.sqrt(1 + (omega * tau_ns) ** 2)
+    node = 0.45 + drift * time_ns + 0.05 * scale * np.sin(omega * time_ns - phase)
+    return time_ns, rail, node
+
+
+def single_pole_delay(tau_ns):
+    omega = 2 * np.pi * SINE_HZ * 1e-9
+    return np.arctan(omega * tau_ns) / omega
 
 
 # -----------------------------------------------------------------------------
-# Tracking time constant
+# Tracking delay
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("start_v, final_v", [(0.40, 0.45), (0.45, 0.40)], ids=["rise", "fall"])
-@pytest.mark.parametrize("tau_ns", [TAU_NS, 2 * TAU_NS])
-def test_time_constant(start_v, final_v, tau_ns):
-    time_ns, wave = step_response(start_v, final_v, tau_ns)
-    assert time_constant(time_ns, wave, STEP_NS) == pytest.approx(tau_ns, abs=0.002)
+@pytest.mark.parametrize("tau_ns", [0.15, 0.30])
+@pytest.mark.parametrize("gain", [0.33, 0.17])
+def test_delay_known(tau_ns, gain):
+    time_ns, rail, node = tracked(tau_ns, gain)
+    delay = delay_fit(time_ns, rail, node, 12.0, 13.0)
+    assert delay == pytest.approx(single_pole_delay(tau_ns), abs=0.002)
 
 
-def test_node_does_not_move():
-    time_ns, wave = step_response(0.45, 0.4505)
+@pytest.mark.parametrize("tau_ns", [0.15, 0.30])
+def test_pole_from_delay(tau_ns):
+    delay = delay_fit(*tracked(tau_ns), 12.0, 13.0)
+    assert pole_from_delay(delay, SINE_HZ) == pytest.approx(tau_ns, abs=0.002)
+
+
+def test_pole_from_a_delay_past_a_quarter_period():
     with pytest.raises(WaveError):
-        time_constant(time_ns, wave, STEP_NS)
+        pole_from_delay(1.0, SINE_HZ)
 
 
-def test_step_instant_late():
-    time_ns, wave = step_response(0.40, 0.45)
+def test_delay_doubles_with_tau():
+    first = delay_fit(*tracked(0.15), 12.0, 13.0)
+    second = delay_fit(*tracked(0.30), 12.0, 13.0)
+    assert second / first == pytest.approx(single_pole_delay(0.30) / single_pole_delay(0.15), rel=0.01)
+
+
+def test_delay_of_an_inverted_node():
+    time_ns, rail, node = tracked(0.15)
     with pytest.raises(WaveError):
-        time_constant(time_ns, wave, STEP_NS + 0.5)
+        delay_fit(time_ns, rail, 0.9 - node, 12.0, 13.0)
+
+
+def test_delay_of_a_still_node():
+    time_ns, rail, _ = tracked(0.15)
+    with pytest.raises(WaveError):
+        delay_fit(time_ns, rail, np.full_like(time_ns, 0.45), 12.0, 13.0)
+
+
+def test_delay_window_too_short():
+    time_ns, rail, node = tracked(0.15)
+    with pytest.raises(WaveError):
+        delay_fit(time_ns, rail, node, 12.0, 12.02)
 
 
 # -----------------------------------------------------------------------------

@@ -8,6 +8,7 @@ T {delay_line.sch  Starved-inverter strobe line and switch drivers} 0 -460 0 0 0
 C {devices/ipin.sym} 40 -380 0 0 {name=p1 lab=FIRE}
 C {devices/ipin.sym} 40 -350 0 0 {name=p2 lab=ARM}
 C {devices/ipin.sym} 40 -320 0 0 {name=p3 lab=ARM_B}
+C {devices/ipin.sym} 200 -320 0 0 {name=p11 lab=OPEN}
 C {devices/ipin.sym} 40 -290 0 0 {name=p4 lab=RESAMPLE_B[15:0]}
 C {devices/ipin.sym} 40 -260 0 0 {name=p5 lab=VBN}
 C {devices/ipin.sym} 40 -230 0 0 {name=p6 lab=VBP}
@@ -305,26 +306,8 @@ C {devices/lab_pin.sym} 1460 720 2 0 {name=l121 lab=AVSS}
 C {devices/lab_pin.sym} 1460 690 2 0 {name=l122 lab=TN[21:0]}
 C {devices/lab_pin.sym} 1460 750 2 0 {name=l123 lab=AVSS}
 T {minimum, same load as a stage} 1380 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 500 0 0 {name=MP7[21:0] L=0.15 W=0.84 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 500 0 0 {name=l124 lab=TN[21:0]}
-C {devices/lab_pin.sym} 1720 500 2 0 {name=l125 lab=AVDD}
-C {devices/lab_pin.sym} 1720 470 2 0 {name=l126 lab=AVDD}
-C {devices/lab_pin.sym} 1720 530 2 0 {name=l127 lab=TP[21:0]}
-T {minimum} 1640 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 720 0 0 {name=MN7[21:0] L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 720 0 0 {name=l128 lab=TN[21:0]}
-C {devices/lab_pin.sym} 1720 720 2 0 {name=l129 lab=AVSS}
-C {devices/lab_pin.sym} 1720 690 2 0 {name=l130 lab=TP[21:0]}
-C {devices/lab_pin.sym} 1720 750 2 0 {name=l131 lab=AVSS}
-T {minimum} 1640 640 0 0 0.2 0.2 {}
 T {strobe gates, bits 18:16 drive the dummies SD[2:0]} 1960 340 0 0 0.3 0.3 {}
-T {NAND3 of tap k-3, not tap k and ARM} 1960 380 0 0 0.2 0.2 {}
+T {NAND3 of OPEN, not tap k and ARM} 1960 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 500 0 0 {name=MP8[18:0] L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -338,7 +321,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2280 500 0 0 {name=MP9[18:0] L=0.15 W=2 nf=1 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 500 0 0 {name=l136 lab=TP[18:0]}
+C {devices/lab_pin.sym} 2260 500 0 0 {name=l136 lab=OPEN}
 C {devices/lab_pin.sym} 2300 500 2 0 {name=l137 lab=AVDD}
 C {devices/lab_pin.sym} 2300 470 2 0 {name=l138 lab=AVDD}
 C {devices/lab_pin.sym} 2300 530 2 0 {name=l139 lab=X[18:0]}
@@ -365,7 +348,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2020 940 0 0 {name=MN9[18:0] L=0.15 W=1.0 nf=1 mu
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 940 0 0 {name=l148 lab=TP[18:0]}
+C {devices/lab_pin.sym} 2000 940 0 0 {name=l148 lab=OPEN}
 C {devices/lab_pin.sym} 2040 940 2 0 {name=l149 lab=AVSS}
 C {devices/lab_pin.sym} 2040 910 2 0 {name=l150 lab=XA[18:0]}
 C {devices/lab_pin.sym} 2040 970 2 0 {name=l151 lab=XB[18:0]}
