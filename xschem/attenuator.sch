@@ -6,9 +6,9 @@ S {}
 E {}
 T {attenuator.sch  Two-range capacitive divider onto N1} 0 -260 0 0 0.4 0.4 {}
 T {Ctop 0.4 pF, bottom plate on the driven rail} 240 -40 0 0 0.25 0.25 {}
-T {Cbot trimmed for 0.40 with the buffer, switch junctions and off range switch} 540 -40 0 0 0.25 0.25 {}
-T {Cr2 for 0.20 on range 2} 840 -40 0 0 0.25 0.25 {}
-T {range switch, about 25 Ohm, 12 ps with Cr2 in series} 860 160 0 0 0.25 0.25 {}
+T {Cbot 0.27 pF, 0.40 with the 0.34 pF that N1 carries at tt} 540 -40 0 0 0.25 0.25 {}
+T {Cr2 1.01 pF, 0.20 on range 2 through the switch} 840 -40 0 0 0.25 0.25 {}
+T {range switch, 40 Ohm at ss_cold, 20 ps with Cr2 in series} 860 160 0 0 0.25 0.25 {}
 T {N1 wire to the buffer} 1140 -40 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 40 -130 0 0 {name=p1 lab=VPROBE}
 C {devices/opin.sym} 40 -100 0 0 {name=p2 lab=N1}
@@ -17,10 +17,10 @@ C {devices/iopin.sym} 40 -40 0 0 {name=p4 lab=AVSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 lab=N1}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 lab=VPROBE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C2 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C2 model=cap_mim_m3_1 W=11.38 L=11.38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l3 lab=N1}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l4 lab=AVSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C3 model=cap_mim_m3_1 W=22.33 L=22.33 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l5 lab=N1}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l6 lab=R2}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M1 L=0.15 W=20 nf=4 mult=1

@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 220 570 2 0 {name=l30 lab=AVDD}
 C {devices/lab_pin.sym} 220 630 2 0 {name=l31 lab=VPRE}
 C {devices/lab_pin.sym} 220 600 2 0 {name=l32 lab=AVDD}
 T {about 8 x 30 uA, refills N1 within the pulse; L=0.5 keeps VBP light} 260 560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 600 0 0 {name=M9 L=0.15 W=4 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 600 0 0 {name=M9 L=0.15 W=4 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 480 600 0 0 {name=l33 lab=VPRE}
 C {devices/lab_pin.sym} 520 570 2 0 {name=l34 lab=VPRE}
 C {devices/lab_pin.sym} 520 630 2 0 {name=l35 lab=VSP}
 C {devices/lab_pin.sym} 520 600 2 0 {name=l36 lab=AVSS}
-T {8 copies of the gate leg diode} 560 560 0 0 0.25 0.25 {}
+T {4 units, so Vgs9 less the follower's Vgs equals Vgs13 less Vgs14 and SBUS lands on VREF} 560 560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 800 600 0 0 {name=R1[7:0] L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 570 0 0 {name=l37 lab=VSP}
 C {devices/lab_pin.sym} 800 630 0 0 {name=l38 lab=AVSS}

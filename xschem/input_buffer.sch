@@ -6,20 +6,20 @@ S {}
 E {}
 T {input_buffer.sch  NMOS source follower onto SBUS with precharge} 0 -260 0 0 0.4 0.4 {}
 T {follower} 200 -200 0 0 0.25 0.25 {}
-T {40 units of the replica cell, 12 mS at 1 mA for under 100 Ohm} 260 -40 0 0 0.25 0.25 {}
+T {160 units, about 10 Ohm at 7 mA, so cell 0 tracks 19 hold capacitors in 200 ps} 260 -40 0 0 0.25 0.25 {}
 T {precharge and discharge of N1} 200 200 0 0 0.25 0.25 {}
 T {takes N1 up to about 0.9 V at the start of the pulse} 260 360 0 0 0.25 0.25 {}
 T {lvt, so it still conducts at 1.2 V and -20 C, under 4 kOhm with Cr2} 560 360 0 0 0.25 0.25 {}
 T {N1 to AVSS in a few ns} 860 360 0 0 0.25 0.25 {}
-T {sink bias, 10 uA local mirror, 1:5 into the sink diode} 200 600 0 0 0.25 0.25 {}
+T {sink bias, 10 uA local mirror, 1:10 into the sink diode} 200 600 0 0 0.25 0.25 {}
 T {one VBN master copy, so the enable edge kicks VBN little} 260 760 0 0 0.25 0.25 {}
 T {leg enable, no current while the sink is off} 260 960 0 0 0.25 0.25 {}
 T {local PMOS diode} 560 760 0 0 0.25 0.25 {}
-T {50 uA into the sink diode} 560 960 0 0 0.25 0.25 {}
+T {100 uA into the sink diode, turns the sink gate on within 20 ns} 560 960 0 0 0.25 0.25 {}
 T {turns M8 off} 860 760 0 0 0.25 0.25 {}
 T {sink} 200 1200 0 0 0.25 0.25 {}
-T {sink diode at 50 uA, keeps VBN free of the large gate} 260 1360 0 0 0.25 0.25 {}
-T {1 mA, saturated down to 0.2 V on SBUS} 560 1360 0 0 0.25 0.25 {}
+T {sink diode at 100 uA, keeps VBN free of the large gate} 260 1360 0 0 0.25 0.25 {}
+T {6.9 mA at tt, within 5 % down to 0.25 V on SBUS at ss_cold} 560 1360 0 0 0.25 0.25 {}
 T {holds the sink off} 860 1360 0 0 0.25 0.25 {}
 T {N1 wire} 1140 -40 0 0 0.25 0.25 {}
 T {sink gate wire} 1140 160 0 0 0.25 0.25 {}
@@ -34,7 +34,7 @@ C {devices/ipin.sym} 40 80 0 0 {name=p8 lab=SINK_EN_B}
 C {devices/ipin.sym} 40 110 0 0 {name=p9 lab=VBN}
 C {devices/iopin.sym} 40 140 0 0 {name=p10 lab=AVDD}
 C {devices/iopin.sym} 40 170 0 0 {name=p11 lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1 L=0.15 W=4 nf=1 mult=40
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1 L=0.15 W=4 nf=1 mult=160
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 480 800 0 0 {name=l25 lab=VPM}
 C {devices/lab_pin.sym} 520 770 2 0 {name=l26 lab=AVDD}
 C {devices/lab_pin.sym} 520 830 2 0 {name=l27 lab=VPM}
 C {devices/lab_pin.sym} 520 800 2 0 {name=l28 lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=M8 L=1 W=8 nf=1 mult=5
+C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=M8 L=1 W=8 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 180 1400 0 0 {name=l37 lab=VSG}
 C {devices/lab_pin.sym} 220 1370 2 0 {name=l38 lab=VSG}
 C {devices/lab_pin.sym} 220 1430 2 0 {name=l39 lab=AVSS}
 C {devices/lab_pin.sym} 220 1400 2 0 {name=l40 lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1400 0 0 {name=M11 L=0.5 W=5 nf=1 mult=20
+C {sky130_fd_pr/nfet_01v8.sym} 500 1400 0 0 {name=M11 L=0.5 W=5 nf=1 mult=75
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 780 1400 0 0 {name=l45 lab=SINK_EN_B}
 C {devices/lab_pin.sym} 820 1370 2 0 {name=l46 lab=VSG}
 C {devices/lab_pin.sym} 820 1430 2 0 {name=l47 lab=AVSS}
 C {devices/lab_pin.sym} 820 1400 2 0 {name=l48 lab=AVSS}
-C {devices/parax_cap.sym} 1100 0 0 0 {name=C1 gnd=AVSS value=5f m=1}
+C {devices/parax_cap.sym} 1100 0 0 0 {name=C1 gnd=AVSS value=10f m=1}
 C {devices/lab_pin.sym} 1100 -10 0 0 {name=l49 lab=N1}
-C {devices/parax_cap.sym} 1100 200 0 0 {name=C2 gnd=AVSS value=10f m=1}
+C {devices/parax_cap.sym} 1100 200 0 0 {name=C2 gnd=AVSS value=20f m=1}
 C {devices/lab_pin.sym} 1100 190 0 0 {name=l50 lab=VSG}
