@@ -19,8 +19,29 @@ SIM        := build/signoff/bucket_scope.sim
 # Set-up
 # ------------------------------------------------------------------------------
 
+# The command benches run python3 from signoff, so the packages go to that same
+# python3. An externally managed one (PEP 668, Debian's) takes Debian's packages
+# from apt-get, any other takes requirements.txt from pip.
+MODULES  := numpy pytest matplotlib docutils
+SUDO     := $(if $(filter 0,$(shell id -u)),,sudo)
+MANAGED  := import os, sysconfig; print(int(os.path.exists(os.path.join(sysconfig.get_path("stdlib"), "EXTERNALLY-MANAGED"))))
+
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@missing=""; \
+	for module in $(MODULES); do \
+	    $(PYTHON) -c "import $$module" 2>/dev/null || missing="$$missing $$module"; \
+	done; \
+	if [ -z "$$missing" ]; then echo "$(PYTHON) has $(MODULES)"; \
+	elif [ "$$($(PYTHON) -c '$(MANAGED)')" = 1 ]; then \
+	    packages=""; for module in $$missing; do packages="$$packages python3-$$module"; done; \
+	    echo "apt-get install$$packages"; \
+	    $(SUDO) apt-get update -q && $(SUDO) apt-get install -y -q --no-install-recommends $$packages; \
+	else \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt; \
+	fi
+	@for module in $(MODULES); do \
+	    $(PYTHON) -c "import $$module" || { echo "$(PYTHON) cannot import $$module"; exit 1; }; \
+	done
 
 # ------------------------------------------------------------------------------
 # Schematics

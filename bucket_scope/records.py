@@ -349,8 +349,8 @@ def source_of(bench, figure, array):
     return OTHER_SOURCES.get(bench, SCHEMATIC)
 
 
-def read_rows(spec, specs, array):
-    """The row table: each row of the configuration with the run's worst figure."""
+def read_rows(spec, specs, array, verdicts):
+    """The row table: each row of the configuration with the run's worst figure and verdict."""
     by_about = {}
     for row in specs:
         by_about.setdefault(row.get("about", row["name"]), row)
@@ -380,7 +380,7 @@ def read_rows(spec, specs, array):
             "worst": convert(OPTIONAL, line["Worst"], where), "where": line["Where"],
             "least": convert(OPTIONAL, line["Least"], where),
             "greatest": convert(OPTIONAL, line["Greatest"], where),
-            "status": line["Status"],
+            "status": verdicts[row["name"]],
         })
     missing = sorted({row["name"] for row in specs} - {row["row"] for row in rows})
     if missing:
@@ -514,6 +514,7 @@ def read_run(run, project=".", mismatch_record=None):
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise RecordError(f"{run / 'report.json'}: unreadable, {error}") from None
     configuration, specs, corners = read_configuration(project, name)
+    verdicts = row_verdicts(report, specs, run / "report.json")
     array = array_source(run)
     try:
         folder = run.resolve().relative_to(project.resolve())
@@ -526,7 +527,7 @@ def read_run(run, project=".", mismatch_record=None):
              "verdict": f"{verdict} under --release" if report.get("release") else str(verdict),
              "report": hashlib.sha256(report_text.encode()).hexdigest()[:12],
              "array": array, "corners": " ".join(corners)},
-        rows=read_rows(spec, specs, array),
+        rows=read_rows(spec, specs, array, verdicts),
         figures=[])
     bench_of = {row["row"]: row["bench"] for row in records.rows}
     units = {row["row"]: row["unit"] for row in records.rows}
@@ -558,11 +559,90 @@ def read_run(run, project=".", mismatch_record=None):
 def open_items(report):
     """Rows that the run did not meet, with the reason that its report gives."""
     items = []
-    for item in report.get("checks", {}).get("spec", {}).get("items", []):
-        if item.get("status") != "pass":
-            items.append({"row": item.get("name", ""),
-                          "reason": item.get("pending") or item.get("text", "")})
+    for item in report["checks"]["spec"]["items"]:
+        if item["status"] != "pass":
+            items.append({"row": item["name"], "reason": item.get("pending") or item["text"]})
     return items
+
+
+# -----------------------------------------------------------------------------
+# Verdicts of report.json
+# -----------------------------------------------------------------------------
+
+# A judged item reads "3.41 mV rms (at most 10) at tt; 3 values from 2.9 to 3.6, 1 outside"
+JUDGED  = re.compile(r"\S+ [^(]*\([^)]*\) at (?P<where>[^;]+?)"
+                     r"(?:; (?P<values>\d+) values from \S+ to \S+(?:, (?P<outside>\d+) outside)?)?")
+STRETCH = re.compile(r"stretch row (?P<name>\w+), (?:(?P<verdict>met|missed) on the \w+"
+                     r"|(?P<unmeasured>not measured)): (?P<text>.*)")
+
+
+def verdict_words(met, text, where):
+    """The project's words for a row's verdict, with the count of samples missed."""
+    match = JUDGED.fullmatch(text)
+    if match is None:
+        if met:
+            raise RecordError(f"{where}: met, but {text!r} gives no figure")
+        return "not measured"
+    values = int(match["values"] or 1)
+    outside = int(match["outside"] or 0)
+    if outside > values:
+        raise RecordError(f"{where}: {outside} of {values} values outside")
+    if met:
+        if outside:
+            raise RecordError(f"{where}: met with {outside} values outside")
+        return "met"
+
+    # A miss with no count is a single value, or a verdict the figures alone do not show
+    outside = max(outside, 1)
+    if is_sample(match["where"]):
+        return f"missed in {outside} of {values} samples"
+    if outside == 1:
+        return f"missed at {match['where']}"
+    return f"missed at {outside} of {values} corners, worst at {match['where']}"
+
+
+def row_verdicts(report, specs, path):
+    """Met or missed for every row, as report.json gives it."""
+    try:
+        spec = report["checks"]["spec"]
+        items, notes = spec["items"], spec.get("notes", [])
+        if not isinstance(items, list) or not isinstance(notes, list):
+            raise TypeError("items and notes must be lists")
+        judged = {}
+        for item in items:
+            if item["status"] not in ("pass", "fail", "error") or not isinstance(item["text"], str):
+                raise TypeError(f"item {item['name']} has status {item['status']!r}")
+            if item["name"] in judged:
+                raise TypeError(f"item {item['name']} repeated")
+            judged[item["name"]] = item
+    except (KeyError, TypeError) as error:
+        raise RecordError(f"{path}: no spec check with items, {error}") from None
+
+    stretch = {}
+    for note in notes:
+        match = STRETCH.fullmatch(str(note))
+        if match:
+            stretch[match["name"]] = match
+
+    verdicts = {}
+    for row in specs:
+        name, where = row["name"], f"{path}: {row['name']}"
+        if row.get("stretch"):
+            match = stretch.get(name)
+            if match is None:
+                raise RecordError(f"{where}: no note on the stretch row")
+            verdicts[name] = ("not measured" if match["unmeasured"]
+                              else verdict_words(match["verdict"] == "met", match["text"], where))
+        elif name in judged:
+            item = judged[name]
+            verdicts[name] = ("not measured" if item["status"] == "error"
+                              else verdict_words(item["status"] == "pass", item["text"], where))
+        else:
+            raise RecordError(f"{where}: no item in the spec check")
+    unknown = sorted(set(judged) - set(verdicts))
+    if unknown:
+        raise RecordError(f"{path}: items of no row of the configuration: {', '.join(unknown)}")
+    return verdicts
 
 
 # -----------------------------------------------------------------------------
@@ -589,6 +669,20 @@ def write(records, folder):
     write_rst(records, folder)
 
 
+# The run's table says "met on the schematic" whatever was simulated
+TOOL_STATUS = re.compile(r"(met|missed|not measured)(?: on the \w+)?(?: \(stretch\))?")
+
+
+def project_status(text):
+    """A recorded verdict in the project's words.
+
+    Records written before the verdicts were taken from report.json hold the
+    wording of the run's table, of which only the verdict is kept.
+    """
+    match = TOOL_STATUS.fullmatch(text)
+    return match.group(1) if match else text
+
+
 def load(folder):
     """Records as written, from the committed folder alone."""
     folder = Path(folder)
@@ -599,6 +693,8 @@ def load(folder):
     for key in ("configuration", "folder", "version", "verdict", "report", "array", "corners"):
         if key not in run:
             raise RecordError(f"{folder / 'run.csv'}: no {key}")
+    for row in tables["rows"]:
+        row["status"] = project_status(row["status"])
     records = Records(run=run, **{name: tables[name] for name in DATA})
     records.open = [{"row": item["key"].removeprefix("open "), "reason": item["value"]}
                     for item in tables["run"] if item["key"].startswith("open ")]
@@ -648,17 +744,6 @@ def is_sample(where):
     return re.fullmatch(r"\S+ sample \d+", where) is not None
 
 
-def status(row, figures):
-    if not figures:
-        return "not measured"
-    missed = [figure for figure in figures if margin(row, figure["value"]) < 0]
-    if not missed:
-        return "met"
-    if all(is_sample(figure["where"]) for figure in figures):
-        return f"missed in {len(missed)} of {len(figures)} samples"
-    return "missed at " + " and ".join(figure["where"] for figure in missed)
-
-
 def label(row):
     return LABELS.get(row["row"], row["row"].replace("_", " "))
 
@@ -695,7 +780,7 @@ def readme_table(records):
         lines.append(f"| {label(row)} | {limit_symbol(row)} | "
                      + " | ".join(cells[corner] for corner in corners)
                      + f" | {row['bench']} | {row['source'] if figures else ''} | "
-                     + f"{status(row, figures)} |")
+                     + f"{row['status']} |")
 
     # Peak current is reported, not judged
     peaks = {item["corner"]: item["value"] for item in records.capture
@@ -761,22 +846,20 @@ def rst_spec(records):
     for row in records.rows:
         figures = figures_of(records, row)
         unit = f" {row['unit']}" if row["unit"] else ""
+        state = row["status"] + (" (stretch)" if row["stretch"] else "")
         if not figures:
-            rows.append([label(row), "", "not measured", limit_symbol(row), "",
-                         "", "not measured"])
+            rows.append([label(row), "", "not measured", limit_symbol(row), "", "", state])
             continue
         samples = [figure for figure in figures if is_sample(figure["where"])]
         shown = [worst(row, samples)] if samples else figures
-        for figure in shown:
+        for n, figure in enumerate(shown):
             where = figure["where"]
             if samples:
                 where = f"{where}, worst of {len(samples)}"
-            state = "met" if margin(row, figure["value"]) >= 0 else "missed"
-            if row["stretch"]:
-                state += " (stretch)"
             rows.append([label(row), where, f"{show(figure['value'])}{unit}", limit_symbol(row),
-                         f"{show(margin(row, figure['value']))}{unit}", figure["source"], state])
-    return list_table("Every row of the specification at every corner",
+                         f"{show(margin(row, figure['value']))}{unit}", figure["source"],
+                         state if n == 0 else ""])
+    return list_table("Every row of the specification at the corners where it runs",
                       ["Row", "Where", "Figure", "Limit", "Margin", "Source", "Status"],
                       rows, [22, 16, 12, 14, 12, 14, 10])
 

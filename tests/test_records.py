@@ -2,6 +2,7 @@
 # test_records.py  Run records, their tables and the kT/C record
 # =============================================================================
 
+import json
 import shutil
 from pathlib import Path
 
@@ -125,7 +126,8 @@ def test_mismatch(run_records):
 
 def test_droop_and_open_items(run_records):
     assert one(run_records.droop, corner="ff_hot", figure="droop_r2_mv")["value"] == 0.488336
-    assert [item["row"] for item in run_records.open] == ["gain_spread", "model_agreement"]
+    assert [item["row"] for item in run_records.open][:2] == ["gain_spread", "model_agreement"]
+    assert one(run_records.open, row="sequencer_route")["reason"].startswith("not built yet")
 
 
 def test_written_records_read_back(run_records, tmp_path):
@@ -218,13 +220,119 @@ def test_margin_sign():
     assert recs.margin(WINDOW, 9.7) == pytest.approx(-0.1)
 
 
-def test_status():
-    assert recs.status(ABOVE, []) == "not measured"
-    assert recs.status(ABOVE, [figure("tt", 1.0), figure("ff_hot", 4.9)]) == "met"
-    assert recs.status(ABOVE, [figure("tt", 7.0), figure("ss_cold", 5.1), figure("ff_hot", 4.0)]) \
-        == "missed at tt and ss_cold"
-    assert recs.status(ABOVE, [figure("tt sample 1", 6.0), figure("tt sample 2", 4.0)]) \
-        == "missed in 1 of 2 samples"
+# -----------------------------------------------------------------------------
+# Verdicts of report.json
+# -----------------------------------------------------------------------------
+
+def test_verdicts_known_answer(run_records):
+    status = {row["row"]: row["status"] for row in run_records.rows}
+    assert status["capture_error_r1"] == "met"
+    assert status["capture_error_r2"] == "missed at tt"
+    assert status["gain_spread"] == "missed in 2 of 3 samples"
+    assert status["offset_after_cds_stretch"] == "missed in 3 of 3 samples"
+    assert status["model_agreement"] == "not measured"
+    assert status["sequencer_route"] == "not measured"
+    assert not any("schematic" in text for text in status.values())
+
+
+@pytest.mark.parametrize("text, met, expected", [
+    ("68.3332 deg (at least 75) at ff_hot; 3 values from 68.333 to 87.658, 1 outside", False,
+     "missed at ff_hot"),
+    ("9.7 ns (at least 6.4, at most 9.6) at ss_cold; 3 values from 6.1 to 9.7, 2 outside", False,
+     "missed at 2 of 3 corners, worst at ss_cold"),
+    ("1.93 % (at most 1.5) at ss_cold sample 4; 24 values from 1.0 to 1.93, 7 outside", False,
+     "missed in 7 of 24 samples"),
+    ("79.3211 deg (at least 60) at tt", True, "met"),
+    ("3 of 3 runs gave no value: at tt, no line was printed", False, "not measured"),
+])
+def test_verdict_words(text, met, expected):
+    assert recs.verdict_words(met, text, "report.json") == expected
+
+
+def test_report_miss_inside_the_limit(run_copy):
+    # The figures are inside the limit, and the report's miss stands
+    path = run_copy / "report.json"
+    report = json.loads(path.read_text())
+    item = next(item for item in report["checks"]["spec"]["items"]
+                if item["name"] == "capture_error_r1")
+    item["status"] = "fail"
+    path.write_text(json.dumps(report))
+    records = recs.read_run(run_copy, ROOT, MC)
+    assert one(records.rows, row="capture_error_r1")["status"] == "missed at ss_cold"
+    assert "| capture error, range 1 | ≤ 10 mV rms | 3.41 |  |  | capture | extracted array " \
+           "| missed at ss_cold |" in recs.readme_table(records).splitlines()
+
+
+def test_report_met_inside_a_miss(run_copy):
+    path = run_copy / "report.json"
+    report = json.loads(path.read_text())
+    item = next(item for item in report["checks"]["spec"]["items"] if item["name"] == "gain_spread")
+    item["status"] = "pass"
+    path.write_text(json.dumps(report))
+    with pytest.raises(RecordError, match="met with 2 values outside"):
+        recs.read_run(run_copy, ROOT, MC)
+
+
+def drop_item(report):
+    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"]
+                                         if item["name"] != "ota_stability"]
+
+
+def drop_note(report):
+    report["checks"]["spec"]["notes"] = [note for note in report["checks"]["spec"]["notes"]
+                                         if "capture_error_r2" not in note]
+
+
+def odd_status(report):
+    report["checks"]["spec"]["items"][0]["status"] = "met"
+
+
+def extra_item(report):
+    report["checks"]["spec"]["items"].append({"name": "ota_gain", "status": "pass",
+                                              "text": "60 dB (at least 50) at tt"})
+
+
+def no_spec(report):
+    del report["checks"]["spec"]
+
+
+def items_not_list(report):
+    report["checks"]["spec"]["items"] = {"ota_stability": "pass"}
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop_item, "ota_stability: no item"),
+    (drop_note, "capture_error_r2: no note"),
+    (odd_status, "status 'met'"),
+    (extra_item, "ota_gain"),
+    (no_spec, "no spec check"),
+    (items_not_list, "no spec check"),
+])
+def test_garbled_report(run_copy, change, message):
+    path = run_copy / "report.json"
+    report = json.loads(path.read_text())
+    change(report)
+    path.write_text(json.dumps(report))
+    with pytest.raises(RecordError, match=message):
+        recs.read_run(run_copy, ROOT, MC)
+
+
+@pytest.mark.parametrize("text", ['{"name": "bucket_scope", "version": "1.6c"', "",
+                                  '{"version": "1.6c", "verdict": "OPEN"}'])
+def test_unreadable_report(run_copy, text):
+    (run_copy / "report.json").write_text(text)
+    with pytest.raises(RecordError, match="report.json"):
+        recs.read_run(run_copy, ROOT, MC)
+
+
+def test_tool_wording_in_older_records(run_records, tmp_path):
+    recs.write(run_records, tmp_path)
+    path = tmp_path / "rows.csv"
+    path.write_text(path.read_text().replace(",met\n", ",met on the schematic\n")
+                    .replace(",missed at tt\n", ",missed on the schematic (stretch)\n"))
+    rows = recs.load(tmp_path).rows
+    assert one(rows, row="strobe_window")["status"] == "met"
+    assert one(rows, row="capture_error_r2")["status"] == "missed"
 
 
 @pytest.mark.parametrize("value, text", [

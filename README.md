@@ -67,8 +67,8 @@ the least in parentheses.
 | capture error, range 1 | ≤ 10 mV rms | 1.46 | 1.20 | 1.65 | capture | extracted array | met |
 | capture error, range 2 (stretch) | ≤ 7.5 mV rms | 4.36 | 3.98 | 4.61 | capture_r2 | extracted array | met |
 | offset after CDS | ≤ 5 mV | 3.62 (2.23) |  |  | mismatch | extracted array | met |
-| offset after CDS (stretch) | ≤ 2 mV | 3.62 (2.23) |  |  | mismatch | extracted array | missed in 8 of 8 samples |
-| gain spread | ≤ 1.5 % | 1.93 (1.04) |  |  | mismatch | extracted array | missed in 6 of 8 samples |
+| offset after CDS (stretch) | ≤ 2 mV | 3.62 (2.23) |  |  | mismatch | extracted array | missed |
+| gain spread | ≤ 1.5 % | 1.93 (1.04) |  |  | mismatch | extracted array | missed |
 | droop of the last cell, worse range | ≤ 5 mV |  |  | 0.488 | droop | extracted array | met |
 | strobe window | 6.4 to 9.6 ns | 7.36 | 9.17 | 6.68 | strobe | schematic | met |
 | average supply current | ≤ 1 mA | 0.766 |  |  | capture | extracted array | met |
