@@ -1099,18 +1099,92 @@ def record_ktc(log, folder):
 
 
 # -----------------------------------------------------------------------------
+# Runs of signoff sim
+# -----------------------------------------------------------------------------
+
+FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
+FAILED_LINE = re.compile(r"^\s*Error\b|\bError:|Simulation interrupted|^Traceback", re.MULTILINE)
+FIGURE_LIST = re.compile(r"\w+=[^,]+(, \w+=[^,]+)*")
+
+
+def run_figures(folder):
+    """Figures of one bench run, from its ngspice or command log."""
+    logs = [folder / name for name in ("run.log", "command.log") if (folder / name).exists()]
+    if not logs:
+        raise RecordError(f"{folder}: no run.log or command.log")
+    text = read_text(logs[0])
+    failed = FAILED_LINE.search(text)
+    if failed:
+        line = text[failed.start():].splitlines()[0].strip()
+        raise RecordError(f"{logs[0]}: {line!r}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.fullmatch(line)
+        if match:
+            try:
+                figures[match.group(1)] = number(match.group(2), logs[0])
+            except RecordError:
+                continue
+    if not figures:
+        raise RecordError(f"{logs[0]}: no 'name = number' figures")
+    return figures
+
+
+def check_runs(out, benches, corners, samples=0, output=""):
+    """Raise unless every bench left figures at every corner, and every sample."""
+    spec = Path(out) / "spec"
+    failures = []
+    for bench in benches:
+        wanted = [f"{corner}_sample_{n}" for corner in corners for n in range(1, samples + 1)]
+        wanted = wanted or list(corners)
+        folder = spec / bench
+        found = sorted(path.name for path in folder.iterdir() if path.is_dir()) \
+            if folder.is_dir() else []
+        for name in wanted + [name for name in found if name not in wanted]:
+            try:
+                run_figures(spec / bench / name)
+            except RecordError as error:
+                failures.append(str(error))
+
+        # A command's exit status is kept in signoff's output alone
+        for line in output.splitlines():
+            match = re.fullmatch(rf"{re.escape(bench)} (\S+(?: sample \d+| mismatch)?): (.*)", line)
+            if match and not FIGURE_LIST.fullmatch(match.group(2)):
+                failures.append(f"{bench} {match.group(1)}: {match.group(2)}")
+    if failures:
+        raise RecordError(f"runs in {out} that failed or left no figures:\n  " + "\n  ".join(failures))
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("source", help="sign-off run folder, or the kT/C log with --ktc")
-    parser.add_argument("records", help="records folder, doc/records")
+    parser.add_argument("source", nargs="?", help="sign-off run folder, or the kT/C log with --ktc")
+    parser.add_argument("records", nargs="?", help="records folder, doc/records")
     parser.add_argument("--ktc", action="store_true", help="record the kT/C deck's log")
     parser.add_argument("--project", default=".", help="project root")
     parser.add_argument("--readme", default="README.md", help="README whose results table is rewritten")
+    parser.add_argument("--runs", help="out folder of signoff sim whose runs are checked")
+    parser.add_argument("--benches", default="", help="benches of --runs, comma-separated")
+    parser.add_argument("--corners", default="", help="corners of --runs, comma-separated")
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples of --runs")
+    parser.add_argument("--output", help="what signoff sim printed for --runs")
     args = parser.parse_args(argv)
+    if args.runs is None and (args.source is None or args.records is None):
+        parser.error("a run folder and a records folder, or --runs")
     try:
+        if args.runs is not None:
+            benches = [name for name in args.benches.split(",") if name]
+            corners = [name for name in args.corners.split(",") if name]
+            if not benches or not corners:
+                raise RecordError("--runs needs --benches and --corners")
+            output = read_text(args.output) if args.output else ""
+            check_runs(args.runs, benches, corners, args.samples, output)
+            print(f"{args.runs}: {', '.join(benches)} left figures at {', '.join(corners)}"
+                  + (f", {args.samples} samples each" if args.samples else ""))
+            return 0
         if args.ktc:
             record_ktc(args.source, args.records)
             return 0
