@@ -46,9 +46,13 @@ The sources are laid out as follows.
 | rtl/        | the sequencer in SystemVerilog |
 | benches/    | ngspice decks, the whole-macro fixture and the command benches |
 | bucket_scope/ | Python measurement and reconstruction used by the command benches |
-| signoff/    | sign-off configuration, the locked limits and the pending list |
-| tests/      | tests of the measurement and reconstruction code |
-| doc/        | design review record and design notes |
+| layout/     | the Magic script that draws the sampler array, and its picture script |
+| model/      | the real-number SystemVerilog model, its self-check and its ring testbench |
+| flow/       | the sequencer's OpenROAD flow: configuration, constraints and scripts |
+| faults/     | the patches that the sign-off run plants as faults |
+| signoff/    | sign-off configurations, the locked limits and the pending list |
+| tests/      | tests of the measurement, reconstruction, model and record code |
+| doc/        | datasheet, design review record, records and design notes |
 
 ## 2. Results
 
@@ -124,7 +128,7 @@ The Makefile has the following targets.
 
 | Target    | Action |
 |-----------|--------|
-| setup     | installs the Python packages of requirements.txt |
+| setup     | gives python3 NumPy, pytest, matplotlib and docutils (section 4) |
 | netlist   | netlists every schematic into build/netlist |
 | array     | draws the sampler array with Magic into build/gds/sample_array.gds |
 | typ       | capture bench at tt, then the reconstructed samples against the ring |
@@ -142,11 +146,14 @@ The Makefile has the following targets.
 | datasheet | plots from doc/records (matplotlib), then build/doc/datasheet.html from doc/datasheet.rst (docutils), with no simulation |
 | test      | the tests of the measurement, reconstruction, model and record code |
 
-CI runs `.ci/run`, which netlists every schematic, draws the array, runs
-`make setup test` and `make model seq datasheet`, runs `signoff run` whole on signoff/bucket_scope.toml and
-on signoff/sample_array.toml, and prints signoff/pending. The sign-off run of
-bucket_scope also runs the sequencer's bench and its flow (benches seq_bench and
-seq_flow) and the model against the transistors inside the capture benches.
+CI runs `.ci/run`, which installs what a fresh machine lacks, netlists every
+schematic, draws the array, runs `make setup test model datasheet`, runs
+`signoff run` whole on every configuration in signoff/ (each file that is not a
+limits file), and prints signoff/pending. The sign-off run of bucket_scope runs
+the sequencer's bench and its flow (benches seq_bench and seq_flow) and the
+model against the transistors inside the capture benches, so CI does not run
+`make seq`. The bench targets typ, corners, mc and crossings fail when any of
+their runs fails or leaves no figures, at any corner or sample.
 
 ### 3.1 Real-number model
 
@@ -168,32 +175,24 @@ signoff/pending, and the macro is not signed off. `.ci/run` gives SIGNOFF OPEN
 for signoff/bucket_scope.toml and SIGNOFF PASS for the drawn array's own
 configuration, signoff/sample_array.toml.
 
-With the release bars, where nothing may stay open, the verdicts are as
-follows.
-
-| Configuration | `signoff run --release` |
-|---------------|-------------------------|
-| signoff/bucket_scope.toml | SIGNOFF FAIL: the spec check fails on gain_spread (1.93 % against 1.5 %, open in signoff/pending). The same run also named the pending row of model_agreement, whose row it met (1.64 mV at worst against 3 mV), and that row has since been removed. |
-| signoff/sample_array.toml | SIGNOFF PASS |
+With the release bars (`signoff run --release`), where nothing may stay open,
+signoff/bucket_scope.toml gives SIGNOFF FAIL on gain_spread and
+signoff/sample_array.toml gives SIGNOFF PASS.
 
 It also needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation
 (d_cosim, ivlng), xschem, Icarus Verilog 13, Magic, netgen and KLayout, the
 SKY130 PDK under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME with
 OpenROAD and a Yosys that has read_slang built in, and Python 3 with NumPy,
-pytest, matplotlib and docutils (`make setup`).
+pytest, matplotlib and docutils. The command benches run `python3` from
+signoff, so these packages must belong to the python3 on the PATH. Where that
+python3 is externally managed (PEP 668, as Debian's is), `make setup` installs
+the missing ones as Debian's packages (python3-numpy, python3-pytest,
+python3-matplotlib, python3-docutils) with apt-get. Any other python3 takes
+requirements.txt from pip.
 
 ## 5. Simulation time
 
-One whole-macro transient of 8.7 us at tt, with the extracted array, took
-82.5 s of user CPU time on one thread at the default relative tolerance of
-1e-3 (`/usr/bin/time` of the quiet run of the capture bench, machine
-otherwise idle). A tolerance of 1e-4 took 33 % longer in a 3.4 us run of the
-same deck, so about 110 s is expected for the whole run. The same 8.7 us run at
-1e-4 took 278 s of user time while eight other runs shared the 8 cores, which
-is the load that a sign-off run puts on the machine. The tighter tolerance
-removes errors of a few millivolts at OUT. Each capture bench runs five
-transients in series (tracking, chain, quiet, stepped and ring runs), three of
-them of the whole macro, and the model in Icarus. The whole of `.ci/run` took
-26 minutes 4 seconds on 8 cores, 162.5 CPU-minutes in all (user time), most of
+The CPU time of one whole-macro transient, and of its tolerances, is given in
+the design note "Whole-macro transient at the benches' tolerance". The whole of `.ci/run` took 26 minutes 4 seconds on 8 cores, 162.5 CPU-minutes in all (user time), most of
 it in the 18 whole-macro runs of the capture benches and the 16 of the mismatch
 bench, which on a 2-core machine is about 82 minutes.
