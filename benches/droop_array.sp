@@ -1,3 +1,4 @@
+droop_array: hold droop of the last cell on the extracted array
 * ==============================================================================
 * droop_array.sp  Last cell's hold droop on the extracted array
 * ==============================================================================

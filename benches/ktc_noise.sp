@@ -1,3 +1,4 @@
+ktc_noise: sampled noise of one hold capacitor
 * ==============================================================================
 * ktc_noise.sp  Sampled noise of one cell's hold capacitor
 * ==============================================================================

@@ -1,3 +1,4 @@
+strobe: strobe window and tracking times of the delay line
 * ==============================================================================
 * strobe.sp  Strobe window and tracking times of the delay line
 * ==============================================================================
