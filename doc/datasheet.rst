@@ -219,8 +219,42 @@ The strobe and OTA rows are figures of the schematics, and the sequencer rows
 come from its Icarus bench and its OpenROAD flow. The model
 agreement row compares the real-number model with the transistors of the
 capture bench. The mismatch rows give the worst of the fixed-seed samples at
-tt. Every row of the specification is given at every corner in the following
-table, with its margin to the limit.
+each corner where they run. The status of each row is the verdict of the
+sign-off run's report.
+
+The capture error rows of both ranges, the gain spread, the strobe window, the
+OTA phase margin and the model agreement run at tt, ss_cold and ff_hot. The
+specification names fewer corners for the rows of the following table, which
+run at those corners only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Row
+     - Corners
+     - Reason
+   * - capture at typical, range 1
+     - tt
+     - The whole macro captures and reads out the ring at the typical corner.
+   * - offset after CDS, and its stretch row
+     - tt
+     - The specification gives the mismatch offset at the typical corner.
+   * - average supply current
+     - tt
+     - The specification gives the supply current at the typical corner.
+   * - droop of the last cell, worse range
+     - ff_hot
+     - The specification gives the hold droop at the fast corner at 85 C.
+   * - sequencer bench and reset rows
+     - tt
+     - A logic bench in Icarus, to which no process corner applies.
+   * - sequencer slack, derate and route rows
+     - tt
+     - The flow times its own slow and fast corners and checks its own routing.
+
+Every row is given at the corners where it runs in the following table, with
+its margin to the limit.
 
 .. include:: records/spec.rst
 
