@@ -87,7 +87,8 @@ The findings of the first review are given in the following table.
        command bench's time limit.
      - Separate capture and capture_r2 benches, block runs of 50 ns or less,
        and the time of one whole-macro run measured.
-     - CPU time of one whole-macro run in the README.
+     - CPU time of one whole-macro run, design note "Whole-macro transient at
+       the benches' tolerance".
 
 3. Second review of the architecture
 ====================================
@@ -264,7 +265,8 @@ following table, and each has a note of its own.
        maximum step. Hold instants then differ by up to 35 ps from a run at
        a relative tolerance of 1e-4, which the model agreement row will
        need to revisit.
-     - README, CPU time of one whole-macro run.
+     - CPU time of one whole-macro run, design notes "Whole-macro transient
+       time" and "Whole-macro transient at the benches' tolerance".
    * - F6
      - serious
      - Offset after CDS is 7.1 to 19.5 mV over 8 mismatch samples against
@@ -395,11 +397,208 @@ findings are given in the following table.
        quiet run measures.
      - capture benches, vref_resample_mv; listed in signoff/pending.
 
-6. State at this release
+6. Third and fourth reviews
+===========================
+
+The first design was read again against its netlists, benches, waveforms,
+records and CI script. The findings are given in the following table, with the
+run that is to cover each. Their fixes are being built, and their figures are
+recorded after the next whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R22
+     - serious
+     - The gain spread is 1.04 to 1.93 % over 8 mismatch samples at tt, and 43
+       of 64 samples are over 1.5 %. Channels 1 to 15 alone span 0.86 to
+       1.58 %, so a leading dummy for channel 0 cannot close it. A cell that
+       opens 500 ps before another cell's hold edge moves that cell's held
+       gain by about 0.02 % per ps of interval, and the 10 to 23 ps rms
+       interval scatter under mismatch gives the measured 0.29 % rms.
+     - Every cell and dummy opens with OPEN in the release cycle and closes
+       at its own tap, S_k = (OPEN and not tap k) or RESAMPLE_k, so that no
+       switch opens inside the window.
+     - mismatch bench, gain_spread at every corner with 8 samples each;
+       make mc, 64 samples at tt.
+   * - R23
+     - serious
+     - The gain_spread row had no corners key, and a row with samples then
+       runs at the typical corner only.
+     - The locked row lists tt, ss_cold and ff_hot.
+     - mismatch bench, gain_spread at every corner.
+   * - R24
+     - serious
+     - The OTA's output sink, its tail and the VREF sink share the VBN diode.
+       At ff_hot the first SAMPLE switches the ADC's 2 pF onto OUT, VBN steps
+       14 mV and VREF is still 0.43 mV low 12 ns before the end of the
+       re-sample cycle. The ota and readout benches bias the OTA from an ideal
+       diode and cannot see it.
+     - The OTA's tail and output sink get a master of their own, and the ota
+       and readout benches use the real bias block.
+     - capture and capture_r2 benches, vref_resample_mv at most 0.1 mV at
+       every corner; readout bench (make corners).
+   * - R25
+     - serious
+     - The ADC capacitor of the whole-macro fixture starts at whatever the
+       operating point leaves between two open switches, so the first read's
+       kick depends on nothing the chip defines.
+     - The first read settles from any prior ADC level between AVSS and AVDD,
+       and the benches state the starting level.
+     - readout bench, OUT at the first SAMPLE fall from both ADC rails
+       (make corners).
+   * - R26
+     - moderate
+     - The frontend bench loads SBUS with 100 fF and the refbus switch, where
+       the array puts 19 cells (6 pF) on it.
+     - The frontend bench loads SBUS with the array, every cell open.
+     - frontend bench (make corners and make crossings).
+   * - R27
+     - serious
+     - VREF depends on VG, whose current is mirrored from VBP, whose master
+       sits on VBN, so a mirror error moves VREF about seven times more
+       through VG than through the sink. A first read from the far rail makes
+       the kick larger.
+     - No leg that sets VREF shares a node with the stage that takes the
+       kick, and VG is held or filtered during the readout.
+     - readout bench, VREF at the end of the first re-sample from both ADC
+       rails at ss_cold and ff_hot (make corners).
+   * - R28
+     - serious
+     - Bus and switch give cell 0 a tracking time constant of 0.26 to 0.30 ns
+       against 0.2 ns, and the two-pole residual adds about 1 % of each early
+       sample.
+     - R_follower C_SBUS + R_switch C_hold under 200 ps at ss_cold, Cbot
+       sized with N1's real capacitance, and the tracking term in the
+       residual budget.
+     - capture and capture_r2 benches, tau_KK_ps of every cell at every
+       corner; capture_error_r1; model_agreement.
+   * - R29
+     - moderate
+     - The CPU budget came from a run with mismatch at tt only, and the
+       mismatch runs at ss_cold and ff_hot add about 80 CPU-minutes.
+     - Eight samples stay at every corner, and the CI time is budgeted again
+       (finding R32).
+     - the CI time of the last run, recorded with the run named.
+   * - R30
+     - moderate
+     - SINK_EN stayed on in cycle 4, a 3 to 4 mA sink for 0.4 us, about
+       0.08 mA of the 1 mA average.
+     - SINK_EN falls with FIRE at the start of cycle 4, and OPEN falls on the
+       falling clock edge of cycle 3.
+     - supply_average; seq_bench checks the order.
+   * - R31
+     - moderate
+     - Channel 0's 1 % excess gain was put down to the absence of an earlier
+       closing, but that closing's residual is about 0.002 % of gain, so the
+       cause is unknown.
+     - A run without mismatch must show channel 0 within 0.2 % of the mean
+       before layout, with a leading dummy that closes on the last lead-in
+       tap as the fallback.
+     - capture bench, gain_KK of every channel at every corner, channel 0
+       within 0.2 % of the mean.
+   * - R32
+     - serious
+     - CPU-minutes do not measure CI's limit, because user time grows with
+       the load (86 and 162.5 CPU-minutes for the same tree on 8 cores).
+     - The budget is wall time: CI ends within 30 minutes on 8 cores and
+       within 60 minutes pinned to 2 cores.
+     - wall time of one clean-clone run of .ci/run on 8 cores and one pinned
+       to 2 cores, recorded with the run named.
+   * - R33
+     - serious
+     - With 6 pF on SBUS the follower needs about 5 to 7 mA to reach the
+       tracking target, which takes up to 0.2 mA of the average and leaves
+       about 7 % of the 1 mA limit.
+     - Follower at 5 to 7 mA or a wider cell switch, the sink falling with
+       OPEN. If supply_average would keep less than 5 % margin, cell 0's
+       time constant may exceed 200 ps with tau_k in the equation.
+     - capture bench, tau_KK_ps of every cell at ss_cold; supply_average.
+   * - R34
+     - serious
+     - The whole-macro benches start the ADC capacitor at one level in the
+       quiet and the ring run, so an incomplete first read is calibrated into
+       channel 0's quiet level.
+     - The capture benches start the ADC capacitor at AVSS in the quiet run
+       and at AVDD in the ring run.
+     - capture_error_r1, capture_error_r2 and model_agreement at every corner.
+   * - R35
+     - serious
+     - The starving-device fault patches the delay line's schematic, which is
+       no longer simulated once the delay line is drawn.
+     - The fault is planted again in the layout script or in a block that
+       stays schematic, and every patch is re-based on the redrawn
+       schematics.
+     - faults check of signoff run.
+   * - R36
+     - moderate
+     - .ci/run named its two configurations, so another configuration would
+       never gate a landing.
+     - .ci/run runs every configuration in signoff/ that is not a limits
+       file.
+     - .ci/run.
+
+7. Runs that cover the findings
+===============================
+
+CI runs ``.ci/run``, which holds the tests and a whole ``signoff run`` of every
+configuration. The frontend and readout benches serve no row of
+signoff/bucket_scope.toml, so sign-off does not run them (its run notes them
+as not run), and the crossings are
+run by ``make crossings`` alone. The findings are covered by the runs in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Run
+     - In CI
+     - Findings
+   * - signoff run of signoff/bucket_scope.toml: capture, capture_r2, strobe
+       and ota benches at tt, ss_cold and ff_hot, mismatch bench, droop bench
+       at ff_hot, seq_bench, seq_flow and the faults check
+     - yes
+     - R1, R2, R4 to R7, R9 to R19, R21 to R24, R28, R30, R31, R33 to R35,
+       F1, F2 (whole macro), F3 (corners), F4, F6, F7 (capture benches),
+       F8 to F14
+   * - signoff run of signoff/sample_array.toml: DRC, LVS, extraction and the
+       droop deck
+     - yes
+     - R9, R20, F10
+   * - make test: reconstruction, model and record tests
+     - yes
+     - R12 (ring_amplitude), R14 (reset level in the filter)
+   * - .ci/run itself, and its wall time
+     - yes
+     - R29, R32, R36
+   * - make corners: frontend and readout benches at tt, ss_cold and ff_hot
+     - no
+     - R3, R24 (readout bench), R25, R26, R27, F2 (frontend bench)
+   * - make crossings: strobe, ota, frontend and readout benches at the
+       crossings
+     - no
+     - R16 and F3 (crossings), R26, F7 (frontend bench)
+   * - make mc: 64 mismatch samples at tt
+     - no
+     - R22 (64 samples)
+   * - timed runs recorded in the design notes
+     - no
+     - R8, F5
+
+8. State at this release
 ========================
 
 The state of every finding at this release is given in the following table.
 Closed means that the fix is built and the covering run passes in sign-off.
+Closed outside sign-off means that the fix is built and its covering run
+passed in ``make corners`` or ``make crossings``, which CI does not run.
 
 .. list-table::
    :header-rows: 1
@@ -408,17 +607,26 @@ Closed means that the fix is built and the covering run passes in sign-off.
    * - Findings
      - State
      - Remark
-   * - R1 to R15, R17 to R21
+   * - R1, R2, R4 to R15, R17 to R21
      - closed
      - Covering runs as listed above.
+   * - R3
+     - closed outside sign-off
+     - replica_headroom_v of the frontend bench, 0.43 V at ss_cold against
+       0.3 V, comes from make corners. No row of the sign-off run uses the
+       frontend bench.
    * - R16, F3
      - closed
-     - The strobe_window row is met at every corner and crossing. The 12 %
-       design goal of the delay line is missed at ss_cold (+14.6 %) and
-       ff_hot (-16.5 %) after three recorded attempts.
-   * - F1, F4 to F8, F10 to F13
+     - The strobe_window row is met at every corner, and at every crossing
+       in make crossings. The 12 % design goal of the delay line is missed at
+       ss_cold (+14.6 %) and ff_hot (-16.5 %) after three recorded attempts.
+   * - F1, F4 to F6, F8, F10 to F13
      - closed
      - Covering runs as listed above.
+   * - F7
+     - closed
+     - quiet_sbus_offset_mv of the capture benches in sign-off. The quiet
+       level at the crossings comes from make crossings.
    * - F2
      - closed in part
      - The cells are reset to VREF within cycle 0. The level they keep is
@@ -430,3 +638,10 @@ Closed means that the fix is built and the covering run passes in sign-off.
    * - F14
      - open
      - Listed in signoff/pending.
+   * - R22 to R35
+     - open
+     - The figures of the covering runs are not yet known.
+   * - R36
+     - open
+     - .ci/run runs every configuration in signoff/. It is closed once a CI
+       run has passed with it.
