@@ -135,7 +135,7 @@ vmux15 mux15  0  pulse(0 {vdd} {read+75*cyc} {edge} {edge} {5*cyc-edge} 1)
 * ------------------------------------------------------------------------------
 * Front end, array and CDS stage
 * ------------------------------------------------------------------------------
-xbias    ibias busy_a busy_a_b vbn vbp vpre vref vcm avdd 0 bias
+xbias    ibias busy_a busy_a_b vbn vbp vpre vref vcm vbo avdd 0 bias
 xatt     vprobe n1 range_r2 0 attenuator
 xbuf     n1 sbus vpre precharge precharge_b discharge sink_en sink_en_b vbn avdd 0 input_buffer
 xarray   sbus col vref refbus parked vbp

@@ -44,7 +44,7 @@ xrrng   rng_in  range_r2 range_r2_b vline 0 receiver
 * ------------------------------------------------------------------------------
 xatt    vprobe n1 range_r2 avss attenuator
 xbuf    n1 sbus vpre_n pre pre_b dis sink_en sink_en_b vbn avdd avss input_buffer
-xbias   ibias busy_a busy_a_b vbn vbp vpre_n vref vcm avdd avss bias
+xbias   ibias busy_a busy_a_b vbn vbp vpre_n vref vcm vbo avdd avss bias
 
 * ------------------------------------------------------------------------------
 * SBUS load: refbus switch, 19 cells, wire

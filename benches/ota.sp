@@ -1,3 +1,4 @@
+CDS amplifier loop gain on the real bias block
 * ==============================================================================
 * ota.sp  CDS amplifier loop gain in both phases
 * ==============================================================================
@@ -10,7 +11,7 @@ vsw_cm   sw_cm   0     0.9
 vsw_in   sw_in   0     0.9
 rsw_in   sw_in   sw_n  100k
 rsw_fb   sw_n    sw_out 100k
-xswing   sw_cm sw_n sw_out vbn avdd 0 ota
+xswing   sw_cm sw_n sw_out vbo avdd_ota 0 ota
 csw      sw_out  0     2p
 
 .control
@@ -18,18 +19,19 @@ set num_threads=1
 .endc
 
 * ------------------------------------------------------------------------------
-* Supplies and bias stand-ins
+* Supplies and bias
 * ------------------------------------------------------------------------------
+* Zero-volt ammeters split the bias supply from the OTAs' own.
 vavdd    avdd    0     {vdd}
-ibn      avdd    vbn   10u
-xbn      vbn     vbn   0     0     sky130_fd_pr__nfet_01v8  W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibp      vbp     0     10u
-xbp      vbp     vbp   avdd  avdd  sky130_fd_pr__pfet_01v8  W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-vvref    vref_s  0     0.45
-rvref    vref_s  vref  10k
-xcvref   vref    0     sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-vvcm     vcm_s   0     0.9
-rvcm     vcm_s   vcm   1k
+vdvdd    dvdd    0     {dvdd}
+vbsup    bsup    0     {vdd}
+ibias    bsup    ibias 10u
+vidd_b   avdd    avdd_bias 0
+vidd_o   avdd    avdd_ota  0
+
+vbusy    busy_in 0     {dvdd}
+xrbusy   busy_in busy_a busy_a_b avdd 0 receiver
+xbias    ibias busy_a busy_a_b vbn vbp vpre vref vcm vbo avdd_bias 0 bias
 
 * ------------------------------------------------------------------------------
 * Array with cell 0 selected
@@ -38,8 +40,6 @@ rvcm     vcm_s   vcm   1k
 vsel     mux0    0     {vdd}
 vtrack   s0      0     {vdd}
 vrefbus  refbus  0     {vdd}
-rsbus    sbus_s  sbus  100
-vsbus    sbus_s  0     0.45
 xarray   sbus col vref refbus 0 vbp
 + s0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0
@@ -52,7 +52,7 @@ xarray   sbus col vref refbus 0 vbp
 vclamp   clamp   0     {vdd}
 vclampb  clamp_b 0     0
 xcds     col inn_c out clamp clamp_b avdd 0 cds_stage
-xota     vcm inn_o out vbn avdd 0 ota
+xota     vcm inn_o out vbo avdd_ota 0 ota
 cadc     out     0     2p
 
 * Loop break at the OTA gate. The 1 TOhm resistor gives the floating INN a DC
@@ -74,11 +74,14 @@ vron_m   ron_m   0     0
 set num_threads=1
 op
 let ron = 0.01/abs(i(vron_m))
-let iota = abs(i(vavdd))
+let idd_bias = 1e6*abs(i(vidd_b))
+let idd_ota = 1e6*abs(i(vidd_o))
 let vddv = v(avdd)
 set vdd_v = $&vddv
 echo "clamp_ron_ohm = $&ron"
-print v(out) v(col) v(xota.first) v(xota.tail)
+echo "idd_bias_ua = $&idd_bias"
+echo "idd_otas_ua = $&idd_ota"
+print v(out) v(col) v(vref) v(vcm) v(vbn) v(vbo) v(xota.first) v(xota.tail)
 
 ac dec 40 10 10g
 let tg = -v(inn_c)/v(inn_o)

@@ -15,7 +15,7 @@ ibias     bsup       ibias      10u
 * line's own and leave out the bias, the receivers and the column source.
 vline     avdd       avdd_line  0
 
-xbias     ibias busy_a busy_a_b vbn vbp vpre vref vcm avdd 0 bias
+xbias     ibias busy_a busy_a_b vbn vbp vpre vref vcm vbo avdd 0 bias
 
 * ------------------------------------------------------------------------------
 * Control lines

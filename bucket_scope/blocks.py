@@ -54,7 +54,7 @@ vdvdd   dvdd  0      {dvdd}
 vbsup   bsup  0      {vdd}
 ibias   bsup  ibias  10u
 rprobe  rail  vprobe 5
-xbias   ibias l_busy_a l_busy_a_b vbn vbp vpre vref vcm avdd 0 bias
+xbias   ibias l_busy_a l_busy_a_b vbn vbp vpre vref vcm vbo avdd 0 bias
 xatt    vprobe n1 l_range_r2 0 attenuator
 xbuf    n1 sbus vpre l_precharge l_precharge_b l_discharge l_sink_en l_sink_en_b vbn
 + avdd 0 input_buffer

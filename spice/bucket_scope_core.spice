@@ -63,7 +63,7 @@ xr_resample15 RESAMPLE15  L_RESAMPLE15  L_RESAMPLE15_B  AVDD AVSS receiver
 * Bias
 * ------------------------------------------------------------------------------
 
-xbias IBIAS L_BUSY_A L_BUSY_A_B VBN VBP VPRE VREF VCM AVDD AVSS bias
+xbias IBIAS L_BUSY_A L_BUSY_A_B VBN VBP VPRE VREF VCM VBO AVDD AVSS bias
 
 * ------------------------------------------------------------------------------
 * Front end
@@ -100,6 +100,6 @@ xarray SBUS COL VREF L_REFBUS L_PARK VBP
 * ------------------------------------------------------------------------------
 
 xcds COL INN OUT L_CLAMP L_CLAMP_B AVDD AVSS cds_stage
-xota VCM INN OUT VBN AVDD AVSS ota
+xota VCM INN OUT VBO AVDD AVSS ota
 
 .ends bucket_scope_core

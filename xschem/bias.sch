@@ -13,8 +13,9 @@ C {devices/opin.sym} 40 -10 0 0 {name=p5 lab=VBP}
 C {devices/opin.sym} 40 20 0 0 {name=p6 lab=VPRE}
 C {devices/opin.sym} 40 50 0 0 {name=p7 lab=VREF}
 C {devices/opin.sym} 40 80 0 0 {name=p8 lab=VCM}
-C {devices/iopin.sym} 40 110 0 0 {name=p9 lab=AVDD}
-C {devices/iopin.sym} 40 140 0 0 {name=p10 lab=AVSS}
+C {devices/opin.sym} 40 110 0 0 {name=p11 lab=VBO}
+C {devices/iopin.sym} 40 140 0 0 {name=p9 lab=AVDD}
+C {devices/iopin.sym} 40 170 0 0 {name=p10 lab=AVSS}
 T {master mirrors} 200 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -205,3 +206,34 @@ T {VBP wire to the other blocks} 1440 160 0 0 0.25 0.25 {}
 C {devices/parax_cap.sym} 1400 1400 0 0 {name=C7 gnd=AVSS value=20f m=1}
 C {devices/lab_pin.sym} 1400 1390 0 0 {name=l85 lab=VREF}
 T {VREF wire to the refbus switch} 1440 1360 0 0 0.25 0.25 {}
+T {OTA master} 200 2000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2200 0 0 {name=M17 L=1 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 2200 0 0 {name=l87 lab=VBP}
+C {devices/lab_pin.sym} 220 2170 2 0 {name=l88 lab=AVDD}
+C {devices/lab_pin.sym} 220 2230 2 0 {name=l89 lab=VBO}
+C {devices/lab_pin.sym} 220 2200 2 0 {name=l90 lab=AVDD}
+T {one VBP unit, 10 uA into the OTA master} 260 2160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2200 0 0 {name=M18 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 2200 0 0 {name=l91 lab=VBO}
+C {devices/lab_pin.sym} 520 2170 2 0 {name=l92 lab=VBO}
+C {devices/lab_pin.sym} 520 2230 2 0 {name=l93 lab=AVSS}
+C {devices/lab_pin.sym} 520 2200 2 0 {name=l94 lab=AVSS}
+T {VBO master, the unit of the OTA tail and output sink} 560 2160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2200 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 2200 0 0 {name=l95 lab=BUSY_A_B}
+C {devices/lab_pin.sym} 820 2170 2 0 {name=l96 lab=VBO}
+C {devices/lab_pin.sym} 820 2230 2 0 {name=l97 lab=AVSS}
+C {devices/lab_pin.sym} 820 2200 2 0 {name=l98 lab=AVSS}
+T {VBO to AVSS while off} 860 2160 0 0 0.25 0.25 {}
+C {devices/parax_cap.sym} 1400 2200 0 0 {name=C8 gnd=AVSS value=20f m=1}
+C {devices/lab_pin.sym} 1400 2190 0 0 {name=l99 lab=VBO}
+T {VBO wire to the OTA} 1440 2160 0 0 0.25 0.25 {}

@@ -8,7 +8,7 @@ T {ota.sch  Two-stage Miller OTA with NMOS input} 0 -300 0 0 0.4 0.4 {}
 C {devices/ipin.sym} 40 -230 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} 40 -200 0 0 {name=p2 lab=INN}
 C {devices/opin.sym} 40 -170 0 0 {name=p3 lab=OUT}
-C {devices/ipin.sym} 40 -140 0 0 {name=p4 lab=VBN}
+C {devices/ipin.sym} 40 -140 0 0 {name=p4 lab=VBO}
 C {devices/iopin.sym} 40 -110 0 0 {name=p5 lab=AVDD}
 C {devices/iopin.sym} 40 -80 0 0 {name=p6 lab=AVSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M1 L=0.5 W=8 nf=1 mult=1
@@ -49,11 +49,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 350 400 0 0 {name=M5 L=1 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 330 400 0 0 {name=l17 lab=VBN}
+C {devices/lab_pin.sym} 330 400 0 0 {name=l17 lab=VBO}
 C {devices/lab_pin.sym} 370 400 2 0 {name=l18 lab=AVSS}
 C {devices/lab_pin.sym} 370 370 2 0 {name=l19 lab=TAIL}
 C {devices/lab_pin.sym} 370 430 2 0 {name=l20 lab=AVSS}
-T {tail, units of the W=2 L=1 bias diode} 410 390 0 0 0.25 0.25 {}
+T {tail, units of the W=2 L=1 VBO master} 410 390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M6 L=0.5 W=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -67,11 +67,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M7 L=1 W=2 nf=1 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l25 lab=VBN}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l25 lab=VBO}
 C {devices/lab_pin.sym} 920 200 2 0 {name=l26 lab=AVSS}
 C {devices/lab_pin.sym} 920 170 2 0 {name=l27 lab=OUT}
 C {devices/lab_pin.sym} 920 230 2 0 {name=l28 lab=AVSS}
-T {output sink, units of the bias diode} 960 190 0 0 0.25 0.25 {}
+T {output sink, units of the VBO master} 960 190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 700 400 0 0 {name=R1 L=15 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 370 2 0 {name=l29 lab=FIRST}
 C {devices/lab_pin.sym} 700 430 2 0 {name=l30 lab=ZERO}
