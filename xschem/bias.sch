@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 1120 -30 2 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} 1120 30 2 0 {name=l15 lab=AVSS}
 C {devices/lab_pin.sym} 1120 0 2 0 {name=l16 lab=AVSS}
 T {VBN to AVSS while off} 1160 -40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M5 L=1 W=2 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M5 L=1 W=2 nf=1 mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -61,8 +61,8 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l17 lab=VBN}
 C {devices/lab_pin.sym} 220 170 2 0 {name=l18 lab=VBP}
 C {devices/lab_pin.sym} 220 230 2 0 {name=l19 lab=AVSS}
 C {devices/lab_pin.sym} 220 200 2 0 {name=l20 lab=AVSS}
-T {80 uA into the VBP diode, for a 20 ns start} 260 160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=M6 L=1 W=8 nf=1 mult=8
+T {70 uA into the VBP diode, seven units so that the OTA master adds no supply} 260 160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=M6 L=1 W=8 nf=1 mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
