@@ -77,6 +77,11 @@ following table gives the readout bench (schematic).
 The OTA recovers from either rail to within 0.08 mV in the 200 ns that SAMPLE
 is high, so its slew and settling into the switched 2 pF needed no change.
 
+In the whole macro, the capture bench at ff_hot (sample array extracted, the
+other blocks schematic) gives a vref_resample_mv of 0.0032 mV, against 0.24 mV
+before the change. The same run gives 0.841 mA for supply_average, 1.58 mV rms
+for capture_error_r1 and 1.57 mV rms for model_agreement.
+
 The ota bench now biases both OTAs from the bias block. The following table
 gives its figures (schematic) and the bias block's supply, with the OTAs'
 supply for the two OTAs of that bench.
