@@ -136,7 +136,7 @@ vmux15 mux15  0  pulse(0 {vdd} {read+75*cyc} {edge} {edge} {5*cyc-edge} 1)
 * ------------------------------------------------------------------------------
 * Front end, array and CDS stage
 * ------------------------------------------------------------------------------
-xbias    ibias busy_a busy_a_b vbn vbp vpre vref vcm avdd 0 bias
+xbias    ibias busy_a busy_a_b vbn vbp vpre vref vcm vbo avdd 0 bias
 xatt     vprobe n1 range_r2 0 attenuator
 xbuf     n1 sbus vpre precharge precharge_b discharge sink_en sink_en_b vbn avdd 0 input_buffer
 xarray   sbus col vref refbus parked vbp
@@ -145,7 +145,7 @@ xarray   sbus col vref refbus parked vbp
 + mux0 mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 mux9 mux10 mux11 mux12 mux13 mux14 mux15
 + avdd 0 sample_array
 xcds     col inn out clamp clamp_b avdd 0 cds_stage
-xota     vcm inn out vbn avdd 0 ota
+xota     vcm inn out vbo avdd 0 ota
 cadc     out 0  2p
 
 * ------------------------------------------------------------------------------

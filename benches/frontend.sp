@@ -57,7 +57,7 @@ vopen   open    0  pwl(0 0 102n 0 102.1n {vdd} 202n {vdd} 202.1n 0 302n 0 302.1n
 * The buffer has its own supply source, so that the sink current can be read.
 xatt    vprobe n1 range_r2 avss attenuator
 xbuf    n1 sbus vpre_n pre pre_b dis sink_en sink_en_b vbn avdd_buf avss input_buffer
-xbias   ibias busy_a busy_a_b vbn vbp vpre_n vref vcm avdd avss bias
+xbias   ibias busy_a busy_a_b vbn vbp vpre_n vref vcm vbo avdd avss bias
 
 xarray  sbus col vref refbus park vbp
 + open open open open open open open open open open open open open open open open

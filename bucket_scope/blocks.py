@@ -54,7 +54,7 @@ vdvdd   dvdd  0      {dvdd}
 vbsup   bsup  0      {vdd}
 ibias   bsup  ibias  10u
 rprobe  rail  vprobe 5
-xbias   ibias l_busy_a l_busy_a_b vbn vbp vpre vref vcm avdd 0 bias
+xbias   ibias l_busy_a l_busy_a_b vbn vbp vpre vref vcm vbo avdd 0 bias
 xatt    vprobe n1 l_range_r2 0 attenuator
 xbuf    n1 sbus vpre l_precharge l_precharge_b l_discharge l_sink_en l_sink_en_b vbn
 + avdd 0 input_buffer
@@ -260,7 +260,7 @@ def chain(setup, range_select):
             array_line({j: f"l_s{j}" for j in range(CHAIN_CELLS)},
                        {j: f"l_mux{j}" for j in range(CHAIN_CELLS)}) +
             "xcds col inn out l_clamp l_clamp_b avdd 0 cds_stage\n"
-            "xota vcm inn out vbn avdd 0 ota\n"
+            "xota vcm inn out vbo avdd 0 ota\n"
             f"v_sample sample 0 {pwl(sample)}\n"
             f"v_sample_b sample_b 0 {pwl([(t, 1 - v) for t, v in sample])}\n"
             "xadcn out sample adc 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
