@@ -158,8 +158,8 @@ module bucket_scope (
                     if (!finite(value[n]))
                         $fatal(1, "%s:%0d: channel %0d holds a value that is not finite",
                                path, number, k);
-                if (value[0] < 0.0 || value[0] >= value[1])
-                    $fatal(1, "%s:%0d: channel %0d opens at %g ns, not between FIRE and its hold at %g ns",
+                if (value[0] >= value[1] || value[1] <= 0.0)
+                    $fatal(1, "%s:%0d: channel %0d opens at %g ns and holds at %g ns after FIRE",
                            path, number, k, value[0], value[1]);
                 if (value[2] <= 0.0)
                     $fatal(1, "%s:%0d: channel %0d tau %g ns is not positive",
@@ -246,9 +246,12 @@ module bucket_scope (
 
             index = int'(range_r2);
             if (loaded[index] && capture_ok) begin
-                t_open = $realtime + open_ns[index][k];
+                // A cell that opened before FIRE has tracked the rail for many
+                // time constants, so its filter starts at FIRE from the rail's
+                // level there.
+                t_open = $realtime + (open_ns[index][k] > 0.0 ? open_ns[index][k] : 0.0);
                 t_hold = $realtime + hold_ns[index][k];
-                span   = hold_ns[index][k] - open_ns[index][k];
+                span   = t_hold - t_open;
 
                 // A span of whole steps must not gain one from rounding
                 steps   = int'($ceil(span / STEP_NS - 1e-6));
@@ -257,7 +260,7 @@ module bucket_scope (
 
                 #(t_open - $realtime);
                 earlier = VPROBE - vrail[index];
-                state   = reset_v[index];
+                state   = open_ns[index][k] > 0.0 ? reset_v[index] : earlier;
 
                 // Exact update for an input that is linear across each step
                 for (int n = 1; n <= steps; n++) begin
