@@ -15,9 +15,10 @@ of 1.62 to 1.98 V, from -20 to 85 C, with input ranges of ±250 mV (range 1) and
 A two-range attenuator of MIM capacitors couples the probed rail onto N1, the
 gate of an NMOS source follower that drives the sampling bus SBUS. Before each
 capture N1 is precharged from a replica of the follower, so that SBUS rests on
-VREF at every corner. A current-starved delay line then opens the 16 cells one
-after another and closes them 500 ps apart. Each cell tracks SBUS for three
-strobe intervals and holds it on a 0.3 pF MIM capacitor. The readout is slow
+VREF at every corner. Every cell tracks SBUS from the release cycle on, before
+the event, and a current-starved delay line closes the 16 cells 500 ps apart,
+so each 0.3 pF MIM hold capacitor keeps the rail as it was at its own hold
+edge. No switch opens inside the capture window. The readout is slow
 and synchronous. Each cell drives the column bus COL through its own PMOS
 follower and is read twice by the CDS stage, once for its signal and once after
 its hold capacitor has been re-sampled to VREF. The difference,
@@ -46,13 +47,16 @@ The blocks are listed in the following table.
    * - Block
      - Contents
    * - attenuator
-     - Ctop 0.4 pF, Cbot 0.56 pF and Cr2 1.0 pF of cap_mim_m3_1, with an NMOS
-       range switch. The ratio is 0.40 on range 1 and 0.20 on range 2.
+     - Ctop 0.4 pF, Cbot 0.27 pF and Cr2 1.0 pF of cap_mim_m3_1, with an NMOS
+       range switch. With N1's own 0.34 pF the ratio is 0.40 on range 1 and
+       0.20 on range 2.
    * - input_buffer
-     - Low-threshold NMOS follower with a 1 mA sink gated by SINK_EN, the
-       discharge device and the precharge switch.
+     - Low-threshold NMOS follower of 640 µm with a 7 mA sink gated by
+       SINK_EN, the discharge device and the precharge switch.
    * - bias
-     - IBIAS mirror, the VREF follower copy, the precharge leg and VCM.
+     - IBIAS mirror, the VREF follower copy, the precharge leg, VCM, and the
+       OTA's own mirror master VBO, which shares no node with a leg that sets
+       VREF.
    * - delay_line
      - Lead-in, active and trailing taps of current-starved inverters, the
        strobe gates and the switch drivers.
@@ -154,22 +158,27 @@ high is ignored.
        are on, so every hold capacitor starts at VREF.
    * - 1
      - precharge
-     - The cell switches and refbus open, SINK_EN and ARM are asserted and the
-       discharge ends. The precharge pulse joins N1 to the replica's diode node.
+     - The cell switches and refbus open, ARM is asserted and the discharge
+       ends. The precharge pulse joins N1 to the replica's diode node, and
+       SINK_EN rises on the falling clock edge.
    * - 2
      - release
      - The precharge ends. N1 floats and the follower drives SBUS at its quiet
-       level plus the coupled rail change.
+       level plus the coupled rail change. OPEN rises on the falling clock
+       edge, and every cell and dummy tracks SBUS.
    * - 3
      - capture
      - FIRE rises on the clock edge, and the 16 hold edges follow within 12 ns.
+       OPEN and SINK_EN fall on the falling clock edge, after the last
+       trailing tap and before FIRE falls.
    * - 4
      - disarm
-     - FIRE falls and the taps return low.
+     - FIRE falls and the taps return low. N1 is discharged, so the follower
+       is off before refbus joins SBUS to VREF.
    * - 5
      - park
-     - ARM and SINK_EN fall, N1 is discharged and refbus stays on for the rest
-       of the readout.
+     - ARM falls, N1 stays discharged and refbus is on for the rest of the
+       readout.
    * - 6 to 85
      - read cell k
      - Five cycles a cell: select with the clamp on, clamp off, re-sample to
@@ -181,13 +190,17 @@ high is ignored.
 3.2 Capture timing
 ------------------
 
-Each cell tracks SBUS for three strobe intervals, from tap k-3 to its hold edge
-at tap k. The switch drive is S_k = (tap k-3 and not tap k and ARM) or
-RESAMPLE_k, so an unbiased delay line never opens a cell while the re-sample
-still can. Three lead-in taps open cells 0 to 2 on time, and three trailing
-taps drive the dummy cells, so every active cell sees the same neighbours
-switch while it tracks. The window is the span of the 16 active hold edges,
-8 ns ±20 % at every corner.
+Every cell and dummy opens with OPEN, 50 ns before FIRE, and closes at its
+own tap. The switch drive is S_k = (OPEN and not tap k and ARM) or RESAMPLE_k.
+Inside the window the only charges put on SBUS are the closings' own, which
+settle within one interval, so a cell's held gain does not depend on the
+spacing of its neighbours' edges. SBUS carries all 19 hold capacitors at cell
+0's hold edge and 4 at cell 15's, so each cell has its own tracking time
+constant, which the capture benches measure and the channel equation holds.
+The three lead-in taps keep the first intervals equal to the rest, and the
+three trailing dummies close on the trailing taps, so the last active cells do
+not close onto an empty bus. The window is the span of the 16 active hold
+edges, 8 ns ±20 % at every corner.
 
 3.3 Readout timing
 ------------------
@@ -198,6 +211,9 @@ later, half a cycle before the edge that closes the clamp and selects the next
 cell. The falling edge is the ADC sampling instant, and every bench reads OUT
 there. While SAMPLE is high the ADC's 2 pF is switched onto OUT still holding
 the previous channel, and the OTA recovers from that kick within the 200 ns.
+The first read of a capture settles from any prior ADC level between AVSS and
+AVDD, so the capture benches start the ADC capacitor at AVSS in the quiet and
+stepped runs and at AVDD in the ring run.
 
 The slope of the transfer curve from VPROBE to OUT (section 5) is close to 1 on
 range 1 and half of it on range 2, so both full scales take about the same
@@ -364,7 +380,11 @@ corner).
 Each channel also has its own figures. Its opening and hold instants and its
 quiet OUT come from the quiet whole-macro run of the same bench, its gain on
 the curve from a stepped whole-macro run, and its tracking time constant from a
-block run of the cell. Their spread is summarised in the following table.
+block run of the front end, the delay line and the array in the real close
+sequence. In that run a 300 MHz sine rides on the rail, and just before each
+hold edge the hold node is fitted as a delayed copy of the rail plus a straight
+line, so the time constant is taken with the bus as loaded at that edge. Their
+spread is summarised in the following table.
 
 .. include:: records/channels.rst
 
@@ -411,8 +431,11 @@ The model computes each channel as
    OUT_k = quiet\_out\_v[k] + F\bigl(gain[k] \cdot y_k(hold_k)\bigr) - F(0)
 
 where y_k is the rail deviation seen through cell k's single-pole tracking
-filter, started from the reset level at the cell's opening instant, and hold_k
-is its hold instant. The readout shows channel k on OUT from its re-sample to
+filter, and hold_k is its hold instant. A cell that opens after FIRE starts
+its filter from the reset level at its opening instant. A cell that opens
+before FIRE, as every cell does with OPEN, has tracked the rail for many time
+constants, so its filter starts at FIRE from the rail's level there, which
+holds for any rail that is still over the last nanosecond before FIRE. The readout shows channel k on OUT from its re-sample to
 the next clamp, so the ADC samples it at the SAMPLE fall as on the macro.
 
 The model is instantiated in a chip-level testbench as in the following

@@ -12,10 +12,11 @@ input ranges of ±250 mV and ±500 mV around the rail.
 A two-range capacitive attenuator couples the rail onto N1, the gate of an NMOS
 source follower that drives the sampling bus SBUS. VREF is the source of a
 copy of the follower, and before each capture N1 is precharged to the gate
-level of a second copy, so that the follower puts SBUS back on VREF. A 16-tap
-current-starved delay line, with three lead-in and three trailing taps, opens
-each cell for three strobe intervals and closes the 16 cells 500 ps apart. Each
-cell holds the bus on a 0.3 pF MIM capacitor and is read by its own PMOS
+level of a second copy, so that the follower puts SBUS back on VREF. Every
+cell opens with the line OPEN in the release cycle, before the event, and a
+16-tap current-starved delay line, with three lead-in and three trailing taps,
+closes the 16 cells 500 ps apart, so no switch opens inside the capture window.
+Each cell holds the bus on a 0.3 pF MIM capacitor and is read by its own PMOS
 follower onto the column bus COL. Each cell is read twice through the CDS
 stage, once for its signal with the stage clamped and once after its hold
 capacitor is re-sampled to VREF with the clamp released. The difference,
@@ -27,14 +28,14 @@ VPROBE ─ Ctop ─┬─ N1 ─[NMOS follower]─ SBUS ─┬─ cell 0 … cel
                └─ Cr2 ─[range switch]─ AVSS   └─ refbus switch ─ VREF
 COL ─ C1 ─┬─[two-stage Miller OTA]─┬─ OUT ─ ADC (2 pF)
           └──── C2, clamp ─────────┘
-IBIAS ─ bias: mirrors, follower copies (VREF, precharge level), VCM
-FIRE ─ delay line: lead-in taps, taps 0 … 15, trailing taps ─ strobes S0 … S15, SD0 … SD2
+IBIAS ─ bias: mirrors, follower copies (VREF, precharge level), VCM, OTA master
+OPEN, FIRE ─ delay line: lead-in taps, taps 0 … 15, trailing taps ─ strobes S0 … S15, SD0 … SD2
 CLK, RST_N, START, RANGE ─ sequencer (sky130_fd_sc_hd) ─ SAMPLE, BUSY and the core lines
 ```
 
 A START runs 87 cycles of the 10 MHz clock. Cycle 0 resets the cells to VREF,
-cycle 1 precharges N1, cycle 2 releases it, cycle 3 fires the delay line, and
-cycles 6 to 85 read the 16 cells in five cycles each. SAMPLE is high for 200 ns
+cycle 1 precharges N1, cycle 2 releases it and opens every cell, cycle 3 fires
+the delay line, and cycles 6 to 85 read the 16 cells in five cycles each. SAMPLE is high for 200 ns
 in each read and its falling edge is the ADC sampling instant.
 
 The sources are laid out as follows.
