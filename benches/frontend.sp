@@ -21,6 +21,10 @@ vbsup   bsup    0  {vdd}
 vrail   rail    0  pwl(0 {vrail} 405n {vrail} 405.02n {vrail+0.02})
 rprobe  rail    vprobe  5
 
+* N1's only DC path for the small-signal run, far too weak to move it in a
+* transient
+rn1     n1      vpre_n  1e15
+
 * bias current from its own supply, so that AVDD current is the blocks' own
 ibias   bsup    ibias   10u
 
@@ -166,6 +170,7 @@ set ibusy  = $&ibusy
 set ioff   = $&ioff
 set isink  = $&isink
 set head   = $&head
+set vdd_v  = $&vdd_end
 set wr_singlescale
 wrdata frontend_r1.txt v(sbus) v(vref) v(vpre_n) v(n1) v(vcm) v(xarray.xcell0.hold)
 
@@ -230,5 +235,38 @@ echo "vref_excursion_mv = $&excur"
 echo "idd_busy_ua = $ibusy"
 echo "idd_off_ua = $ioff"
 echo "idd_sink_ua = $isink"
+
+* ------------------------------------------------------------------------------
+* Gain against frequency, range 1, every cell open
+* ------------------------------------------------------------------------------
+* The sink on and the precharge off, with N1 held at VPRE through 1 MOhm, whose
+* pole sits below 1 MHz. The gain droop at 100 MHz beyond what the hold node's
+* own single pole gives is a slow mode that no single pole can describe.
+alterparam range=0
+reset
+alter @vbusy[pwl]   = [ 0 $vdd_v 1n $vdd_v ]
+alter @vsink[pwl]   = [ 0 $vdd_v 1n $vdd_v ]
+alter @vpark[pwl]   = [ 0 $vdd_v 1n $vdd_v ]
+alter @vopen[pwl]   = [ 0 $vdd_v 1n $vdd_v ]
+alter @vdis[pwl]    = [ 0 0 1n 0 ]
+alter @vpre[pwl]    = [ 0 0 1n 0 ]
+alter @vrefbus[pwl] = [ 0 0 1n 0 ]
+alter rn1 1e6
+alter @vrail[acmag] = 1
+ac lin 1 10meg 10meg
+let g10 = mag(v(xarray.xcell0.hold))
+set g10 = $&g10
+ac lin 1 100meg 100meg
+let g100  = mag(v(xarray.xcell0.hold))
+let ph100 = ph(v(xarray.xcell0.hold))
+let wtau  = abs(tan(ph100))
+let ac_tau = 1e12*wtau/(2*3.14159265*1e8)
+let droop = 100*(1 - g100/$g10)
+let excess = 100*(1 - g100*sqrt(1 + wtau*wtau)/$g10)
+echo "gain_10mhz = $g10"
+echo "gain_100mhz = $&g100"
+echo "tau_ac_ps = $&ac_tau"
+echo "gain_droop_100mhz_pct = $&droop"
+echo "gain_excess_droop_pct = $&excess"
 .endc
 .end

@@ -11,14 +11,14 @@ T {precharge and discharge of N1} 200 200 0 0 0.25 0.25 {}
 T {takes N1 up to about 0.9 V at the start of the pulse} 260 360 0 0 0.25 0.25 {}
 T {lvt, so it still conducts at 1.2 V and -20 C, under 4 kOhm with Cr2} 560 360 0 0 0.25 0.25 {}
 T {N1 to AVSS in a few ns} 860 360 0 0 0.25 0.25 {}
-T {sink bias, 10 uA local mirror, 1:10 into the sink diode} 200 600 0 0 0.25 0.25 {}
-T {one VBN master copy, so the enable edge kicks VBN little} 260 760 0 0 0.25 0.25 {}
+T {sink bias, 100 uA local mirror, 1:10 into the sink diode} 200 600 0 0 0.25 0.25 {}
+T {ten VBN master units, 100 uA} 260 760 0 0 0.25 0.25 {}
 T {leg enable, no current while the sink is off} 260 960 0 0 0.25 0.25 {}
-T {local PMOS diode} 560 760 0 0 0.25 0.25 {}
-T {100 uA into the sink diode, turns the sink gate on within 20 ns} 560 960 0 0 0.25 0.25 {}
+T {local PMOS diode, 10 units at 100 uA} 560 760 0 0 0.25 0.25 {}
+T {1 mA into the sink diode, turns the sink gate on within a few ns} 560 960 0 0 0.25 0.25 {}
 T {turns M8 off} 860 760 0 0 0.25 0.25 {}
 T {sink} 200 1200 0 0 0.25 0.25 {}
-T {sink diode at 100 uA, keeps VBN free of the large gate} 260 1360 0 0 0.25 0.25 {}
+T {sink diode, 10 units at 1 mA, so the sink gate rides out SBUS's swing through the sink's Cgd within 0.2 ns and the follower keeps its gain at 100 MHz} 260 1360 0 0 0.25 0.25 {}
 T {6.9 mA at tt, within 5 % down to 0.25 V on SBUS at ss_cold} 560 1360 0 0 0.25 0.25 {}
 T {holds the sink off} 860 1360 0 0 0.25 0.25 {}
 T {N1 wire} 1140 -40 0 0 0.25 0.25 {}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 780 400 0 0 {name=l13 lab=DISCHARGE}
 C {devices/lab_pin.sym} 820 370 2 0 {name=l14 lab=N1}
 C {devices/lab_pin.sym} 820 430 2 0 {name=l15 lab=AVSS}
 C {devices/lab_pin.sym} 820 400 2 0 {name=l16 lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M5 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M5 L=1 W=2 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 180 1000 0 0 {name=l21 lab=SINK_EN}
 C {devices/lab_pin.sym} 220 970 2 0 {name=l22 lab=VPM}
 C {devices/lab_pin.sym} 220 1030 2 0 {name=l23 lab=NA}
 C {devices/lab_pin.sym} 220 1000 2 0 {name=l24 lab=AVSS}
-C {sky130_fd_pr/pfet_01v8.sym} 500 800 0 0 {name=M7 L=1 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 500 800 0 0 {name=M7 L=1 W=8 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 480 800 0 0 {name=l25 lab=VPM}
 C {devices/lab_pin.sym} 520 770 2 0 {name=l26 lab=AVDD}
 C {devices/lab_pin.sym} 520 830 2 0 {name=l27 lab=VPM}
 C {devices/lab_pin.sym} 520 800 2 0 {name=l28 lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=M8 L=1 W=8 nf=1 mult=10
+C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=M8 L=1 W=8 nf=1 mult=100
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 780 800 0 0 {name=l33 lab=SINK_EN}
 C {devices/lab_pin.sym} 820 770 2 0 {name=l34 lab=AVDD}
 C {devices/lab_pin.sym} 820 830 2 0 {name=l35 lab=VPM}
 C {devices/lab_pin.sym} 820 800 2 0 {name=l36 lab=AVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=M10 L=0.5 W=5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=M10 L=0.5 W=5 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
