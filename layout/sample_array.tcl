@@ -5,8 +5,9 @@
 # ------------------------------------------------------------------------------
 # Device sizes (um)
 # ------------------------------------------------------------------------------
-set switch_w      5.0
+set switch_w      8.0
 set switch_l      0.15
+set switch_nf     2
 set follower_w    3.0
 set follower_l    0.35
 set park_w        3.3
@@ -108,10 +109,35 @@ proc terminals {polarity w l} {
         top     [list [expr {$ring - 0.2}] [expr {$ring + 0.03}]]]
 }
 
+# Terminal positions of a two-finger device, relative to its origin. Below
+# 0.26 um of length the kit's generator alternates the gate contacts, the first
+# finger's at the bottom and the second's at the top.
+proc finger_pair {w l} {
+    set pitch [expr {$l + 0.33}]
+    return [dict create \
+        pitch   $pitch \
+        half    [expr {$w / 2}] \
+        pad     [list [expr {-$w / 2 - 0.39}] [expr {-$w / 2 - 0.16}]] \
+        strap   [list [expr {-$w / 2 - 0.44}] [expr {-$w / 2 - 0.11}]] \
+        ring    [expr {$pitch + 0.455}]]
+}
+
+# Via1 with the narrow landing that fits on a 0.23 um stripe, its longer side
+# along y, or along x when across is set
+proc strap_via {x y {across 0}} {
+    set along [expr {$across ? 0.13 : 0.16}]
+    set cross [expr {$across ? 0.16 : 0.13}]
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - $cross}] [expr {$y - $along}] [expr {$x + $cross}] [expr {$y + $along}]
+    }
+    pad via1 $x $y 0.13
+}
+
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-set switch_def   [device nfet_01v8 switch w $switch_w l $switch_l nf 1 topc 0 viagl 100]
+# the generator takes the width of one finger
+set switch_def   [device nfet_01v8 switch w [expr {$switch_w / $switch_nf}] l $switch_l nf $switch_nf viagl 100]
 set follower_def [device pfet_01v8_lvt follower w $follower_w l $follower_l nf 1 topc 0 viagt 100]
 set park_def     [device pfet_01v8_lvt park w $park_w l $follower_l nf 1 topc 0 viagt 100]
 set mux_def      [device nfet_01v8 mux w $mux_w l $mux_l nf 1 topc 0 viagr 100]
@@ -119,7 +145,7 @@ set hold_def     [device cap_mim_m3_1 hold w $hold_side l $hold_side]
 set refbus_def   [device nfet_01v8 refbus w $refbus_w l $refbus_l nf 1 topc 0 viagl 100]
 set source_def   [device pfet_01v8 source w $source_w l $source_l nf $source_nf topc 0 viagt 100]
 
-set sw  [terminals n $switch_w $switch_l]
+set sw  [finger_pair [expr {$switch_w / $switch_nf}] $switch_l]
 set fol [terminals p $follower_w $follower_l]
 set pk  [terminals p $park_w $follower_l]
 set mx  [terminals n $mux_w $mux_l]
@@ -135,6 +161,88 @@ set sbus_tap_x  1.65
 set hold_tap_x  4.15
 set vref_tap_x  5.0
 set jog_y       {8.7 9.0}
+
+# ------------------------------------------------------------------------------
+# Switches
+# ------------------------------------------------------------------------------
+proc sbus_tap {x0} {
+    global sbus_tap_x jog_y sbus_bus
+    rect m1 [expr {$x0 + $sbus_tap_x - 0.2}] [lindex $jog_y 0] [expr {$x0 + $sbus_tap_x + 0.2}] [expr {[lindex $sbus_bus 0] + 0.6}]
+    via via1 [expr {$x0 + $sbus_tap_x}] [expr {[lindex $sbus_bus 0] + 0.35}]
+}
+
+# Refbus switch: gate from the bottom, SBUS on the left stripe, VREF on the
+# right; returns where the VREF wire to the park follower's gate starts
+proc refbus_switch {x0 sx sy gate} {
+    global rb sbus_tap_x jog_y
+    set pad [dict get $rb pad]
+    set high [expr {$sy + [dict get $rb high]}]
+    set in [dict get $rb inner]
+    set out [dict get $rb outer]
+    rect m1 [expr {$x0 + 0.2}] [expr {$sy - 0.15}] [expr {$sx - [lindex [dict get $rb side] 0]}] [expr {$sy + 0.15}]
+    port_label $gate m1 [expr {$sx - 0.15}] 0 [expr {$sx + 0.15}] [expr {$sy + [lindex $pad 1]}]
+
+    rect m1 [expr {$sx - $out}] $high [expr {$sx - $in}] [lindex $jog_y 1]
+    rect m1 [expr {$x0 + $sbus_tap_x - 0.2}] [lindex $jog_y 0] [expr {$sx - $in}] [lindex $jog_y 1]
+    sbus_tap $x0
+    return [expr {$sx + $in}]
+}
+
+# Cell switch: strobe onto the first finger's contact at the bottom, SBUS on
+# both outer stripes, hold on the shared middle one; returns where the hold
+# wire to the follower gate starts
+proc cell_switch {x0 sx sy kind gate hold_y} {
+    global sw sbus_tap_x hold_tap_x jog_y stack_y cap_y
+    set pitch [dict get $sw pitch]
+    set half [dict get $sw half]
+    set ring [dict get $sw ring]
+    set pad [dict get $sw pad]
+    set strap [dict get $sw strap]
+    set gate_x [expr {$sx - $pitch / 2}]
+    set jl [lindex $jog_y 0]
+    set jh [lindex $jog_y 1]
+
+    # guard ring onto the AVSS shield
+    rect m1 [expr {$x0 + 0.2}] [expr {$sy - 0.15}] [expr {$sx - $ring}] [expr {$sy + 0.15}]
+
+    # The second finger's own contact sits at the top among the SBUS straps, so
+    # both gates are joined in poly under the first finger's contact, and the
+    # top contact's pad is only grown to the minimum metal 1 area.
+    rect poly [expr {$gate_x - 0.165}] [expr {$sy + [lindex $strap 0]}] [expr {$sx + $pitch / 2 + 0.075}] [expr {$sy + [lindex $strap 1]}]
+    rect m1 [expr {$sx + $pitch / 2 - 0.145}] [expr {$sy - [lindex $pad 1]}] [expr {$sx + $pitch / 2 + 0.145}] [expr {$sy - [lindex $pad 1] + 0.34}]
+    if {$kind eq "leading"} {
+        rect m1 [expr {$sx - $ring - 0.23}] [expr {$sy + [lindex $pad 0]}] [expr {$gate_x + 0.145}] [expr {$sy + [lindex $pad 1]}]
+    } else {
+        port_label $gate m1 [expr {$gate_x - 0.145}] 0 [expr {$gate_x + 0.145}] [expr {$sy + [lindex $pad 1]}]
+    }
+
+    # SBUS: left stripe up to the jog, right stripe over the top contact in metal 2
+    set left [expr {$sx - $pitch}]
+    set right [expr {$sx + $pitch}]
+    set riser [expr {$sy + $half - 0.4}]
+    set jog_mid [expr {($jl + $jh) / 2}]
+    rect m1 [expr {$left - 0.115}] [expr {$sy + $half}] [expr {$left + 0.115}] $jh
+    rect m1 [expr {$x0 + $sbus_tap_x - 0.2}] $jl [expr {$right + 0.16}] $jh
+    strap_via $right $riser
+    strap_via $right $jog_mid 1
+    rect m2 [expr {$right - 0.13}] $riser [expr {$right + 0.13}] $jog_mid
+    if {$kind eq "leading"} {
+        rect m1 [expr {$x0 + 0.2}] $jl [expr {$x0 + $sbus_tap_x}] $jh
+    } else {
+        sbus_tap $x0
+    }
+
+    # Hold: middle stripe across to the tap in metal 2, then up to the top plate
+    set hx [expr {$x0 + $hold_tap_x}]
+    set stack_mid [expr {([lindex $stack_y 0] + [lindex $stack_y 1]) / 2}]
+    strap_via $sx $hold_y
+    strap_via $hx $hold_y 1
+    rect m2 [expr {$sx - 0.13}] [expr {$hold_y - 0.13}] [expr {$hx + 0.13}] [expr {$hold_y + 0.13}]
+    rect m1 [expr {$hx - 0.15}] [expr {$hold_y - 0.13}] [expr {$hx + 0.15}] [lindex $stack_y 1]
+    stack $hx $stack_mid via3
+    rect m4 [expr {$hx - 0.3}] $stack_mid [expr {$hx + 0.3}] [expr {$cap_y - 5.5}]
+    return [expr {$hx - 0.15}]
+}
 
 # ------------------------------------------------------------------------------
 # One column: switch, follower, mux switch and hold capacitor
@@ -162,10 +270,8 @@ proc column {x0 kind gate mux} {
     set fy $device_y
     set my $device_y
     if {$kind eq "reference"} {
-        set s $rb
         place $refbus_def $sx $sy
     } else {
-        set s $sw
         place $switch_def $sx $sy
         place $hold_def [expr {$x0 + $pitch / 2}] $cap_y
     }
@@ -176,50 +282,21 @@ proc column {x0 kind gate mux} {
     rect m1 [expr {$x0 - 0.2}] 0 [expr {$x0 + 0.2}] [expr {[lindex $plate 0] + 1.0}]
     stack $x0 [expr {[lindex $plate 0] + 0.6}] via2
 
-    # Switch: strobe at the bottom, SBUS on the left stripe, hold on the right
-    set pad [dict get $s pad]
-    set high [expr {$sy + [dict get $s high]}]
-    set in [dict get $s inner]
-    set out [dict get $s outer]
-    set side [dict get $s side]
-    rect m1 [expr {$x0 + 0.2}] [expr {$sy - 0.15}] [expr {$sx - [lindex $side 0]}] [expr {$sy + 0.15}]
-    if {$kind eq "leading"} {
-        rect m1 [expr {$sx - [lindex $side 1]}] [expr {$sy + [lindex $pad 0]}] [expr {$sx + 0.145}] [expr {$sy + [lindex $pad 1]}]
-    } else {
-        port_label $gate m1 [expr {$sx - 0.15}] 0 [expr {$sx + 0.15}] [expr {$sy + [lindex $pad 1]}]
-    }
-
-    # SBUS tap
-    set jl [lindex $jog_y 0]
-    set jh [lindex $jog_y 1]
-    rect m1 [expr {$sx - $out}] $high [expr {$sx - $in}] $jh
-    rect m1 [expr {$x0 + $sbus_tap_x - 0.2}] $jl [expr {$sx - $in}] $jh
-    if {$kind eq "leading"} {
-        rect m1 [expr {$x0 + 0.2}] $jl [expr {$x0 + $sbus_tap_x}] $jh
-    } else {
-        rect m1 [expr {$x0 + $sbus_tap_x - 0.2}] $jl [expr {$x0 + $sbus_tap_x + 0.2}] [expr {[lindex $sbus_bus 0] + 0.6}]
-        via via1 [expr {$x0 + $sbus_tap_x}] [expr {[lindex $sbus_bus 0] + 0.35}]
-    }
-
-    # Hold node: switch stripe, follower gate, capacitor top plate
+    # Switch, SBUS tap and hold node
     set fpad [dict get $f pad]
     if {$kind eq "reference"} {
+        set gate_x [refbus_switch $x0 $sx $sy $gate]
         port_label VREF m1 [expr {$x0 + $vref_tap_x - 0.15}] 0 [expr {$x0 + $vref_tap_x + 0.15}] [expr {$fy + [lindex $fpad 1]}]
     } else {
-        set hx [expr {$x0 + $hold_tap_x}]
-        set stack_mid [expr {([lindex $stack_y 0] + [lindex $stack_y 1]) / 2}]
-        rect m1 [expr {$sx + $in}] $high [expr {$sx + $out}] $jh
-        rect m1 [expr {$sx + $in}] $jl [expr {$hx + 0.15}] $jh
-        rect m1 [expr {$hx - 0.15}] $jl [expr {$hx + 0.15}] [lindex $stack_y 1]
-        stack $hx $stack_mid via3
-        rect m4 [expr {$hx - 0.3}] $stack_mid [expr {$hx + 0.3}] [expr {$cap_y - 5.5}]
+        set hold_y [expr {$fy + ([lindex $fpad 0] + [lindex $fpad 1]) / 2}]
+        set gate_x [cell_switch $x0 $sx $sy $kind $gate $hold_y]
     }
     if {$kind eq "leading"} {
         # top plate onto the AVSS strip beside it, follower gate onto COL
         rect m4 [expr {$x0 + $pitch / 2 + 5.0}] [expr {$cap_y - 3.0}] [expr {$x0 + $pitch / 2 + 6.7}] [expr {$cap_y + 3.0}]
         rect m1 [expr {$fx - [dict get $f outer]}] [expr {$fy + [lindex $fpad 0]}] [expr {$fx - 0.1}] [expr {$fy + [dict get $f low] + 0.3}]
     } else {
-        rect m1 [expr {$sx + $in}] [expr {$fy + [lindex $fpad 0]}] [expr {$fx + [dict get $f pad_x]}] [expr {$fy + [lindex $fpad 1]}]
+        rect m1 $gate_x [expr {$fy + [lindex $fpad 0]}] [expr {$fx + [dict get $f pad_x]}] [expr {$fy + [lindex $fpad 1]}]
     }
 
     # Follower: COL on the left stripe and the well ring, drain on the right
