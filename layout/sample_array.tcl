@@ -111,7 +111,8 @@ proc terminals {polarity w l} {
 
 # Terminal positions of a two-finger device, relative to its origin. Below
 # 0.26 um of length the kit's generator alternates the gate contacts, the first
-# finger's at the bottom and the second's at the top.
+# finger's at the bottom and the second's at the top. The cell switch is routed
+# for exactly two fingers, so switch_nf cannot change without its routing.
 proc finger_pair {w l} {
     set pitch [expr {$l + 0.33}]
     return [dict create \
