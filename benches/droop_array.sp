@@ -14,7 +14,9 @@ droop_array: hold droop of the last cell on the extracted array
 * Sequence timing
 * ------------------------------------------------------------------------------
 * Cycle 0 starts at t0, and every line moves lag after its clock edge. The
-* strobes come from taps dt apart, the first lead-in tap 1 ns after FIRE.
+* cells open with OPEN half a cycle into the release and close on taps dt
+* apart, the first lead-in tap 1 ns after FIRE. SINK_EN falls with OPEN half a
+* cycle into the capture, and N1 is discharged from cycle 4.
 .param range = 0
 .param step  = 0
 .param t0    = 50n
@@ -25,6 +27,9 @@ droop_array: hold droop of the last cell on the extracted array
 .param dt    = 0.5n
 .param rst   = {t0 + lag}
 .param pre   = {t0 + cyc + lag}
+.param open  = {t0 + 2.5*cyc + lag}
+.param close = {t0 + 3.5*cyc + lag}
+.param disarm = {t0 + 4*cyc + lag}
 .param park  = {t0 + 5*cyc + lag}
 .param tap   = {t0 + 3*cyc + lag + 1n}
 .param read  = {t0 + 6*cyc + lag}
@@ -47,9 +52,9 @@ vbusy    busy_a      0  pwl(0 0 {rst} 0 {rst+edge} {vdd})
 vbusyb   busy_a_b    0  pwl(0 {vdd} {rst} {vdd} {rst+edge} 0)
 vpre     precharge   0  pwl(0 0 {pre} 0 {pre+edge} {vdd} {pre+cyc} {vdd} {pre+cyc+edge} 0)
 vpreb    precharge_b 0  pwl(0 {vdd} {pre} {vdd} {pre+edge} 0 {pre+cyc} 0 {pre+cyc+edge} {vdd})
-vsink    sink_en     0  pwl(0 0 {pre} 0 {pre+edge} {vdd} {park} {vdd} {park+edge} 0)
-vsinkb   sink_en_b   0  pwl(0 {vdd} {pre} {vdd} {pre+edge} 0 {park} 0 {park+edge} {vdd})
-vdis     discharge   0  pwl(0 0 {rst} 0 {rst+edge} {vdd} {pre} {vdd} {pre+edge} 0 {park} 0 {park+edge} {vdd})
+vsink    sink_en     0  pwl(0 0 {pre+0.5*cyc} 0 {pre+0.5*cyc+edge} {vdd} {close} {vdd} {close+edge} 0)
+vsinkb   sink_en_b   0  pwl(0 {vdd} {pre+0.5*cyc} {vdd} {pre+0.5*cyc+edge} 0 {close} 0 {close+edge} {vdd})
+vdis     discharge   0  pwl(0 0 {rst} 0 {rst+edge} {vdd} {pre} {vdd} {pre+edge} 0 {disarm} 0 {disarm+edge} {vdd})
 vrefbus  refbus      0  pwl(0 0 {rst} 0 {rst+edge} {vdd} {pre} {vdd} {pre+edge} 0 {park} 0 {park+edge} {vdd})
 vpark    parked      0  pwl(0 0 {rst} 0 {rst+edge} {vdd} {read} {vdd} {read+edge} 0)
 vrange   range_r2    0  {range*vdd}
@@ -62,56 +67,56 @@ vclampb  clamp_b     0  pulse(0 {vdd} {read+cyc} {edge} {edge} {4*cyc-edge} {5*c
 * Strobes: reset, capture and re-sample
 * ------------------------------------------------------------------------------
 vs0   s0    0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+0*dt} 0 {tap+0*dt+se} {vdd} {tap+3*dt} {vdd} {tap+3*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+3*dt} {vdd} {tap+3*dt+se} 0
 +                 {read+2*cyc} 0 {read+2*cyc+se} {vdd} {read+3*cyc} {vdd} {read+3*cyc+se} 0)
 vs1   s1    0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+1*dt} 0 {tap+1*dt+se} {vdd} {tap+4*dt} {vdd} {tap+4*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+4*dt} {vdd} {tap+4*dt+se} 0
 +                 {read+7*cyc} 0 {read+7*cyc+se} {vdd} {read+8*cyc} {vdd} {read+8*cyc+se} 0)
 vs2   s2    0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+2*dt} 0 {tap+2*dt+se} {vdd} {tap+5*dt} {vdd} {tap+5*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+5*dt} {vdd} {tap+5*dt+se} 0
 +                 {read+12*cyc} 0 {read+12*cyc+se} {vdd} {read+13*cyc} {vdd} {read+13*cyc+se} 0)
 vs3   s3    0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+3*dt} 0 {tap+3*dt+se} {vdd} {tap+6*dt} {vdd} {tap+6*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+6*dt} {vdd} {tap+6*dt+se} 0
 +                 {read+17*cyc} 0 {read+17*cyc+se} {vdd} {read+18*cyc} {vdd} {read+18*cyc+se} 0)
 vs4   s4    0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+4*dt} 0 {tap+4*dt+se} {vdd} {tap+7*dt} {vdd} {tap+7*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+7*dt} {vdd} {tap+7*dt+se} 0
 +                 {read+22*cyc} 0 {read+22*cyc+se} {vdd} {read+23*cyc} {vdd} {read+23*cyc+se} 0)
 vs5   s5    0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+5*dt} 0 {tap+5*dt+se} {vdd} {tap+8*dt} {vdd} {tap+8*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+8*dt} {vdd} {tap+8*dt+se} 0
 +                 {read+27*cyc} 0 {read+27*cyc+se} {vdd} {read+28*cyc} {vdd} {read+28*cyc+se} 0)
 vs6   s6    0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+6*dt} 0 {tap+6*dt+se} {vdd} {tap+9*dt} {vdd} {tap+9*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+9*dt} {vdd} {tap+9*dt+se} 0
 +                 {read+32*cyc} 0 {read+32*cyc+se} {vdd} {read+33*cyc} {vdd} {read+33*cyc+se} 0)
 vs7   s7    0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+7*dt} 0 {tap+7*dt+se} {vdd} {tap+10*dt} {vdd} {tap+10*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+10*dt} {vdd} {tap+10*dt+se} 0
 +                 {read+37*cyc} 0 {read+37*cyc+se} {vdd} {read+38*cyc} {vdd} {read+38*cyc+se} 0)
 vs8   s8    0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+8*dt} 0 {tap+8*dt+se} {vdd} {tap+11*dt} {vdd} {tap+11*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+11*dt} {vdd} {tap+11*dt+se} 0
 +                 {read+42*cyc} 0 {read+42*cyc+se} {vdd} {read+43*cyc} {vdd} {read+43*cyc+se} 0)
 vs9   s9    0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+9*dt} 0 {tap+9*dt+se} {vdd} {tap+12*dt} {vdd} {tap+12*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+12*dt} {vdd} {tap+12*dt+se} 0
 +                 {read+47*cyc} 0 {read+47*cyc+se} {vdd} {read+48*cyc} {vdd} {read+48*cyc+se} 0)
 vs10  s10   0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+10*dt} 0 {tap+10*dt+se} {vdd} {tap+13*dt} {vdd} {tap+13*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+13*dt} {vdd} {tap+13*dt+se} 0
 +                 {read+52*cyc} 0 {read+52*cyc+se} {vdd} {read+53*cyc} {vdd} {read+53*cyc+se} 0)
 vs11  s11   0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+11*dt} 0 {tap+11*dt+se} {vdd} {tap+14*dt} {vdd} {tap+14*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+14*dt} {vdd} {tap+14*dt+se} 0
 +                 {read+57*cyc} 0 {read+57*cyc+se} {vdd} {read+58*cyc} {vdd} {read+58*cyc+se} 0)
 vs12  s12   0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+12*dt} 0 {tap+12*dt+se} {vdd} {tap+15*dt} {vdd} {tap+15*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+15*dt} {vdd} {tap+15*dt+se} 0
 +                 {read+62*cyc} 0 {read+62*cyc+se} {vdd} {read+63*cyc} {vdd} {read+63*cyc+se} 0)
 vs13  s13   0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+13*dt} 0 {tap+13*dt+se} {vdd} {tap+16*dt} {vdd} {tap+16*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+16*dt} {vdd} {tap+16*dt+se} 0
 +                 {read+67*cyc} 0 {read+67*cyc+se} {vdd} {read+68*cyc} {vdd} {read+68*cyc+se} 0)
 vs14  s14   0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+14*dt} 0 {tap+14*dt+se} {vdd} {tap+17*dt} {vdd} {tap+17*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+17*dt} {vdd} {tap+17*dt+se} 0
 +                 {read+72*cyc} 0 {read+72*cyc+se} {vdd} {read+73*cyc} {vdd} {read+73*cyc+se} 0)
 vs15  s15   0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0
-+                 {tap+15*dt} 0 {tap+15*dt+se} {vdd} {tap+18*dt} {vdd} {tap+18*dt+se} 0
++                 {open} 0 {open+se} {vdd} {tap+18*dt} {vdd} {tap+18*dt+se} 0
 +                 {read+77*cyc} 0 {read+77*cyc+se} {vdd} {read+78*cyc} {vdd} {read+78*cyc+se} 0)
-vsd0  sd0   0  pwl(0 0 {tap+16*dt} 0 {tap+16*dt+se} {vdd} {tap+19*dt} {vdd} {tap+19*dt+se} 0)
-vsd1  sd1   0  pwl(0 0 {tap+17*dt} 0 {tap+17*dt+se} {vdd} {tap+20*dt} {vdd} {tap+20*dt+se} 0)
-vsd2  sd2   0  pwl(0 0 {tap+18*dt} 0 {tap+18*dt+se} {vdd} {tap+21*dt} {vdd} {tap+21*dt+se} 0)
+vsd0  sd0   0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0 {open} 0 {open+se} {vdd} {tap+19*dt} {vdd} {tap+19*dt+se} 0)
+vsd1  sd1   0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0 {open} 0 {open+se} {vdd} {tap+20*dt} {vdd} {tap+20*dt+se} 0)
+vsd2  sd2   0  pwl(0 0 {rst} 0 {rst+se} {vdd} {pre} {vdd} {pre+se} 0 {open} 0 {open+se} {vdd} {tap+21*dt} {vdd} {tap+21*dt+se} 0)
 
 * ------------------------------------------------------------------------------
 * Read selects

@@ -59,12 +59,45 @@ stated).
    1e-4, which removed errors of up to 3 mV at OUT on single clamp releases
    (see the note on whole-macro transient time).
 
-After these steps the offset after CDS is 2.2 to 3.6 mV and the gain spread
-1.04 to 1.93 % over the 8 samples of `signoff run`, against 5 mV and 1.5 %. Channel 0 holds about 1 % more gain
-than the mean of the others in every sample, and the spread of channels 1 to
-15 alone is 0.6 to 1.2 %. Before cell 0's hold edge no cell closes, because the
-lead-in taps only open cells, while every later cell sees its neighbour close
-one interval before its own hold edge, and that closing injects a charge that
-scales with the signal. A leading dummy cell that closes on the last lead-in
-tap would give cell 0 the same history; it is not built, and the gain_spread
-row stays in signoff/pending with these figures.
+After these steps the offset after CDS was 2.2 to 3.6 mV and the gain spread
+1.04 to 1.93 % over the 8 samples of `signoff run` at tt, against 5 mV and
+1.5 %, and 43 of 64 samples of `make mc` exceeded 1.5 %. Channel 0 held about
+1 % more gain than the mean of the others, and channels 1 to 15 alone spanned
+0.86 to 1.58 % (mismatch channel record of that run). A leading dummy cell
+that closes on the last lead-in tap could therefore not have closed the row.
+
+## 4. Opening before the event
+
+The remaining spread came from the openings, not the closings. A cell that
+opens while SBUS carries the signal draws a charge proportional to
+SBUS - VREF, and the residual of that kick at the next hold edge, 500 ps later,
+moved the held gain by about 0.02 % per picosecond of hold interval. With the
+10 to 23 ps rms interval scatter under mismatch that gives about 0.29 % rms per
+channel, which matches the measured spread of channels 1 to 15.
+
+Every cell and dummy now opens with the sequencer line OPEN, half a cycle into
+the release and 50 ns before FIRE, and closes at its own tap. The strobe gates
+are S_k = (OPEN and not tap k and ARM) or RESAMPLE_k, and OPEN falls half a
+cycle into the capture, after the last trailing tap. Inside the window the
+only charges put on SBUS are the closings' own. The bus then carries all 19
+hold capacitors at cell 0's hold edge, which the stronger follower of the note
+on the follower's strength serves.
+
+The first whole `signoff run` with this scheme (5/0.15 cell switch, one-unit
+sink diode, extracted array) gave the figures of the following table, 8
+fixed-seed samples at each corner.
+
+| corner  | gain spread | offset after CDS | offset before CDS |
+|---------|----------------|------------------|-------------------|
+| tt      | 0.15 to 0.48 % | 0.81 to 1.27 mV  | 38 to 52 mV       |
+| ss_cold | 0.26 to 0.46 % | 0.71 to 1.15 mV  | 39 to 53 mV       |
+| ff_hot  | 0.41 to 0.65 % | 0.81 to 1.81 mV  | 38 to 52 mV       |
+
+Without mismatch, channel 0's gain lay within 0.04 % of the mean of the others
+at tt and within 0.17 % at ss_cold on range 1, and within 0.25 % at ff_hot on
+range 2 (capture benches, gain_00_dev_pct), so the 1 % excess of the first
+design went with the openings. The offsets of the 16 channels in the same runs
+lay within 0.3 to 1.6 mV of their mean, so the change of bus load from 19
+capacitors at cell 0's hold edge to 4 at cell 15's leaves no gradient near the
+5 mV row. The final figures, with the wider cell switch, are in the records of
+the release run.

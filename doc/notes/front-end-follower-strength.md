@@ -35,7 +35,7 @@ Two runs at ss_cold show what 200 ps would cost. Both were made on copies of the
 | sink 85 units (about 7.9 mA at tt) | 198.2 | 0.18 mA of supply average, over the sink's 7 mA cap |
 | cell switch 10/0.15 in all 19 cells | 153.4 | switch charge injection doubles, judged by offset_after_cds |
 
-The sink is kept at 6.9 mA, so cell 0's τ is taken into the channel equation at 204 ps. The supply average is estimated, not run. The buffer draws 7.04 mA for 200 ns of the 8.7 µs sequence, 0.16 mA on average, against 0.046 mA for the first design's 1 mA sink on for 0.4 µs. From the first design's measured 0.766 mA the macro then averages about 0.88 mA, a 12 % margin on 1 mA. A wider cell switch is the cheaper way to reach 200 ps if the offset row allows it.
+The sink is kept at 6.9 mA. The cell switch was then widened to 8/0.15, which brings cell 0 to 169 ps at ss_cold (see the note on the cell switch width). The supply average is estimated, not run. The buffer draws 7.04 mA for 200 ns of the 8.7 µs sequence, 0.16 mA on average, against 0.046 mA for the first design's 1 mA sink on for 0.4 µs. From the first design's measured 0.766 mA the macro then averages about 0.88 mA, a 12 % margin on 1 mA. A wider cell switch is the cheaper way to reach 200 ps if the offset row allows it.
 
 The sink stays within 5 % of its current down to 0.25 V on SBUS at ss_cold (6.50 mA at 0.4 V, 6.16 mA at 0.25 V, DC sweep of the input buffer at ss, 1.62 V, -20 °C).
 
@@ -68,3 +68,7 @@ The range switch measured 40 Ω at ss_cold (DC operating point, drain at AVSS), 
 ## 5 Frontend bench
 
 The bench now loads SBUS with the array (extracted under signoff) and holds every strobe high from the release until OPEN falls in the capture cycle. SINK_EN is high from 252 ns to 452 ns, as in the new sequence, and the rail step, the output resistance test and the gain read are all inside that window. The buffer has its own supply source, so idd_sink_ua is the buffer's current while SINK_EN is high less its current after, which includes the 0.11 mA of the sink's bias legs.
+
+## 6 Later changes
+
+The sink diode was later given ten units at 1 mA, because the one-unit diode let SBUS modulate the sink through its Cgd and the gain fell by 2.2 % more than a single pole gives at 100 MHz (see the note on the front-end gain at 100 MHz). The sink's bias legs then draw 1.1 mA while SINK_EN is high, and the frontend bench's idd_sink_ua includes them. The cell switch was widened to 8/0.15 (see the note on the cell switch width).
