@@ -632,15 +632,40 @@ passed in ``make corners`` or ``make crossings``, which CI does not run.
      - The cells are reset to VREF within cycle 0. The level they keep is
        judged under F14.
    * - F9
-     - open
-     - gain_spread is missed, 1.93 % against 1.5 % in the last sign-off run;
-       listed in signoff/pending.
+     - closed
+     - gain_spread is met at every corner, 0.26 to 0.71 % over 8 samples at
+       each of tt, ss_cold and ff_hot (release sign-off run).
    * - F14
+     - closed
+     - vref_resample_mv is at most 0.012 mV on both ranges at every corner
+       (capture benches of the release sign-off run).
+   * - R22, R23, R24, R28, R30, R33, R34
+     - closed
+     - Every cell opens with OPEN. gain_spread is met at every corner,
+       vref_resample_mv is at most 0.012 mV, cell 0's time constant is at
+       most 178 ps at ss_cold (tau_00_ps of the capture bench), the supply
+       average is 0.873 mA at tt, and capture_error_r1 and model_agreement
+       are met at every corner with the ADC starting from AVSS in the quiet
+       run and from AVDD in the ring run (release sign-off run).
+   * - R25, R26, R27
+     - closed outside sign-off
+     - readout bench from both ADC rails and frontend bench on the open
+       array, run by signoff sim at tt, ss_cold and ff_hot while designing
+       (see the notes on the OTA bias master and the follower's strength).
+   * - R31
      - open
-     - Listed in signoff/pending.
-   * - R22 to R35
+     - Without mismatch channel 0's gain lies within 0.2 % of the mean of
+       the others on range 1 at tt (0.02 %) and ss_cold (0.10 %), but 0.25 %
+       at ff_hot, and 0.20 % on range 2 at tt (capture benches of the release
+       run, gain_00_dev_pct). The leading dummy is not built. Listed in
+       signoff/pending.
+   * - R29, R32
+     - closed
+     - CI wall times are recorded in the README with the runs named.
+   * - R35
      - open
-     - The figures of the covering runs are not yet known.
+     - The delay line is not drawn yet, so the starving-mirror fault still
+       acts on a simulated schematic.
    * - R36
      - open
      - .ci/run runs every configuration in signoff/. It is closed once a CI

@@ -6,75 +6,75 @@ and the other blocks from their schematics, which the status column calls schema
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst channel offset from the array mean after CDS, quiet input, range 1, referred to the probed rail | at most 5 | 4.6279 | mV | tt sample 18 | 1.934 | 4.6279 | met on the schematic |
-| worst channel offset after CDS, stretch goal | at most 2 | 4.6279 | mV | tt sample 18 | 1.934 | 4.6279 | missed on the schematic (stretch) |
-| channel-to-channel gain spread, (max - min) / mean over the 16 channels, with mismatch | at most 1.5 | 2.3469 | % | tt sample 62 | 0.83964 | 2.3469 | missed on the schematic |
+| worst channel offset from the array mean after CDS, quiet input, range 1, referred to the probed rail | at most 5 | 2.6927 | mV | tt sample 28 | 0.82459 | 2.6927 | met on the schematic |
+| worst channel offset after CDS, stretch goal | at most 2 | 2.6927 | mV | tt sample 28 | 0.82459 | 2.6927 | missed on the schematic (stretch) |
+| channel-to-channel gain spread, (max - min) / mean over the 16 channels, with mismatch | at most 1.5 | 0.57212 | % | tt sample 23 | 0.20899 | 0.57212 | met on the schematic |
 
 Offset before CDS, offset after CDS and gain spread of each sample:
 
 ```
-tt_sample_1 offset_after_cds_mv = 2.8218 offset_before_cds_mv = 41.3601 gain_spread_pct = 1.41761 
-tt_sample_10 offset_after_cds_mv = 2.39139 offset_before_cds_mv = 37.7424 gain_spread_pct = 1.3679 
-tt_sample_11 offset_after_cds_mv = 3.18868 offset_before_cds_mv = 46.4519 gain_spread_pct = 1.06229 
-tt_sample_12 offset_after_cds_mv = 3.08555 offset_before_cds_mv = 55.8964 gain_spread_pct = 1.32987 
-tt_sample_13 offset_after_cds_mv = 2.5968 offset_before_cds_mv = 56.8218 gain_spread_pct = 1.22332 
-tt_sample_14 offset_after_cds_mv = 3.83576 offset_before_cds_mv = 33.731 gain_spread_pct = 1.29673 
-tt_sample_15 offset_after_cds_mv = 2.86401 offset_before_cds_mv = 44.3707 gain_spread_pct = 1.7744 
-tt_sample_16 offset_after_cds_mv = 2.67516 offset_before_cds_mv = 47.1493 gain_spread_pct = 1.62255 
-tt_sample_17 offset_after_cds_mv = 2.39125 offset_before_cds_mv = 62.6932 gain_spread_pct = 1.97521 
-tt_sample_18 offset_after_cds_mv = 4.62792 offset_before_cds_mv = 62.7332 gain_spread_pct = 2.15232 
-tt_sample_19 offset_after_cds_mv = 3.80963 offset_before_cds_mv = 59.97 gain_spread_pct = 1.6596 
-tt_sample_2 offset_after_cds_mv = 3.05514 offset_before_cds_mv = 56.9805 gain_spread_pct = 1.92868 
-tt_sample_20 offset_after_cds_mv = 2.36406 offset_before_cds_mv = 54.2903 gain_spread_pct = 1.41929 
-tt_sample_21 offset_after_cds_mv = 3.46558 offset_before_cds_mv = 38.5134 gain_spread_pct = 2.21557 
-tt_sample_22 offset_after_cds_mv = 3.8418 offset_before_cds_mv = 39.3899 gain_spread_pct = 1.63915 
-tt_sample_23 offset_after_cds_mv = 2.594 offset_before_cds_mv = 47.0967 gain_spread_pct = 1.56381 
-tt_sample_24 offset_after_cds_mv = 2.75132 offset_before_cds_mv = 46.7063 gain_spread_pct = 2.01412 
-tt_sample_25 offset_after_cds_mv = 2.65891 offset_before_cds_mv = 37.5885 gain_spread_pct = 2.28414 
-tt_sample_26 offset_after_cds_mv = 2.48113 offset_before_cds_mv = 36.9468 gain_spread_pct = 1.5227 
-tt_sample_27 offset_after_cds_mv = 3.58232 offset_before_cds_mv = 56.7458 gain_spread_pct = 1.60966 
-tt_sample_28 offset_after_cds_mv = 1.93398 offset_before_cds_mv = 44.6047 gain_spread_pct = 1.80268 
-tt_sample_29 offset_after_cds_mv = 2.75879 offset_before_cds_mv = 42.8212 gain_spread_pct = 1.48508 
-tt_sample_3 offset_after_cds_mv = 3.62453 offset_before_cds_mv = 58.3701 gain_spread_pct = 1.57518 
-tt_sample_30 offset_after_cds_mv = 3.1128 offset_before_cds_mv = 53.1049 gain_spread_pct = 1.79316 
-tt_sample_31 offset_after_cds_mv = 2.62277 offset_before_cds_mv = 32.2349 gain_spread_pct = 1.35506 
-tt_sample_32 offset_after_cds_mv = 2.80373 offset_before_cds_mv = 35.1614 gain_spread_pct = 1.68363 
-tt_sample_33 offset_after_cds_mv = 2.79572 offset_before_cds_mv = 40.639 gain_spread_pct = 1.86156 
-tt_sample_34 offset_after_cds_mv = 2.74515 offset_before_cds_mv = 32.919 gain_spread_pct = 2.27149 
-tt_sample_35 offset_after_cds_mv = 3.21674 offset_before_cds_mv = 36.9745 gain_spread_pct = 1.41668 
-tt_sample_36 offset_after_cds_mv = 2.99741 offset_before_cds_mv = 41.0957 gain_spread_pct = 1.54502 
-tt_sample_37 offset_after_cds_mv = 2.91889 offset_before_cds_mv = 61.0428 gain_spread_pct = 1.59485 
-tt_sample_38 offset_after_cds_mv = 2.41304 offset_before_cds_mv = 51.891 gain_spread_pct = 1.83104 
-tt_sample_39 offset_after_cds_mv = 3.18738 offset_before_cds_mv = 50.5926 gain_spread_pct = 1.69684 
-tt_sample_4 offset_after_cds_mv = 2.22765 offset_before_cds_mv = 36.9582 gain_spread_pct = 1.72856 
-tt_sample_40 offset_after_cds_mv = 2.67562 offset_before_cds_mv = 46.9998 gain_spread_pct = 1.83584 
-tt_sample_41 offset_after_cds_mv = 4.121 offset_before_cds_mv = 50.0113 gain_spread_pct = 1.48622 
-tt_sample_42 offset_after_cds_mv = 3.44576 offset_before_cds_mv = 29.8022 gain_spread_pct = 2.18773 
-tt_sample_43 offset_after_cds_mv = 2.98623 offset_before_cds_mv = 33.2961 gain_spread_pct = 1.61399 
-tt_sample_44 offset_after_cds_mv = 2.48957 offset_before_cds_mv = 43.9583 gain_spread_pct = 1.31902 
-tt_sample_45 offset_after_cds_mv = 2.76652 offset_before_cds_mv = 45.8947 gain_spread_pct = 2.06937 
-tt_sample_46 offset_after_cds_mv = 1.96471 offset_before_cds_mv = 54.0089 gain_spread_pct = 1.40298 
-tt_sample_47 offset_after_cds_mv = 3.58839 offset_before_cds_mv = 44.3289 gain_spread_pct = 2.11317 
-tt_sample_48 offset_after_cds_mv = 3.62646 offset_before_cds_mv = 31.069 gain_spread_pct = 1.24822 
-tt_sample_49 offset_after_cds_mv = 2.65972 offset_before_cds_mv = 49.0947 gain_spread_pct = 1.07472 
-tt_sample_5 offset_after_cds_mv = 3.53467 offset_before_cds_mv = 47.3391 gain_spread_pct = 1.65125 
-tt_sample_50 offset_after_cds_mv = 3.18175 offset_before_cds_mv = 26.6651 gain_spread_pct = 1.30928 
-tt_sample_51 offset_after_cds_mv = 2.15529 offset_before_cds_mv = 36.0168 gain_spread_pct = 2.08404 
-tt_sample_52 offset_after_cds_mv = 2.36498 offset_before_cds_mv = 63.7043 gain_spread_pct = 1.14839 
-tt_sample_53 offset_after_cds_mv = 3.1557 offset_before_cds_mv = 43.3751 gain_spread_pct = 2.0279 
-tt_sample_54 offset_after_cds_mv = 2.60338 offset_before_cds_mv = 46.8435 gain_spread_pct = 2.14026 
-tt_sample_55 offset_after_cds_mv = 3.3274 offset_before_cds_mv = 47.9198 gain_spread_pct = 2.15769 
-tt_sample_56 offset_after_cds_mv = 2.86046 offset_before_cds_mv = 46.0545 gain_spread_pct = 1.94799 
-tt_sample_57 offset_after_cds_mv = 2.12133 offset_before_cds_mv = 50.3536 gain_spread_pct = 2.08727 
-tt_sample_58 offset_after_cds_mv = 2.56576 offset_before_cds_mv = 55.9038 gain_spread_pct = 1.73871 
-tt_sample_59 offset_after_cds_mv = 3.44929 offset_before_cds_mv = 41.1246 gain_spread_pct = 2.06477 
-tt_sample_6 offset_after_cds_mv = 2.71582 offset_before_cds_mv = 39.2279 gain_spread_pct = 1.653 
-tt_sample_60 offset_after_cds_mv = 3.04274 offset_before_cds_mv = 28.1627 gain_spread_pct = 1.46256 
-tt_sample_61 offset_after_cds_mv = 2.3763 offset_before_cds_mv = 49.6722 gain_spread_pct = 2.0908 
-tt_sample_62 offset_after_cds_mv = 2.50699 offset_before_cds_mv = 58.2362 gain_spread_pct = 2.34687 
-tt_sample_63 offset_after_cds_mv = 2.68363 offset_before_cds_mv = 34.7593 gain_spread_pct = 1.43136 
-tt_sample_64 offset_after_cds_mv = 2.29023 offset_before_cds_mv = 41.0472 gain_spread_pct = 1.81936 
-tt_sample_7 offset_after_cds_mv = 2.76253 offset_before_cds_mv = 33.6922 gain_spread_pct = 1.78381 
-tt_sample_8 offset_after_cds_mv = 3.42544 offset_before_cds_mv = 52.1334 gain_spread_pct = 1.03543 
-tt_sample_9 offset_after_cds_mv = 2.3704 offset_before_cds_mv = 32.8251 gain_spread_pct = 0.839635 
+tt_sample_1 offset_after_cds_mv = 1.28079 offset_before_cds_mv = 33.0524 gain_spread_pct = 0.345491 
+tt_sample_10 offset_after_cds_mv = 1.31354 offset_before_cds_mv = 40.2223 gain_spread_pct = 0.533548 
+tt_sample_11 offset_after_cds_mv = 1.15269 offset_before_cds_mv = 38.7054 gain_spread_pct = 0.327032 
+tt_sample_12 offset_after_cds_mv = 1.23153 offset_before_cds_mv = 46.4227 gain_spread_pct = 0.355882 
+tt_sample_13 offset_after_cds_mv = 1.5272 offset_before_cds_mv = 37.2988 gain_spread_pct = 0.287153 
+tt_sample_14 offset_after_cds_mv = 2.19481 offset_before_cds_mv = 48.9353 gain_spread_pct = 0.423425 
+tt_sample_15 offset_after_cds_mv = 1.49003 offset_before_cds_mv = 42.966 gain_spread_pct = 0.444045 
+tt_sample_16 offset_after_cds_mv = 1.42353 offset_before_cds_mv = 54.214 gain_spread_pct = 0.282735 
+tt_sample_17 offset_after_cds_mv = 0.993693 offset_before_cds_mv = 42.616 gain_spread_pct = 0.309859 
+tt_sample_18 offset_after_cds_mv = 2.15923 offset_before_cds_mv = 57.6913 gain_spread_pct = 0.407093 
+tt_sample_19 offset_after_cds_mv = 0.963064 offset_before_cds_mv = 24.5939 gain_spread_pct = 0.356385 
+tt_sample_2 offset_after_cds_mv = 2.36416 offset_before_cds_mv = 55.0125 gain_spread_pct = 0.309066 
+tt_sample_20 offset_after_cds_mv = 1.76935 offset_before_cds_mv = 30.0179 gain_spread_pct = 0.390993 
+tt_sample_21 offset_after_cds_mv = 1.4539 offset_before_cds_mv = 53.2751 gain_spread_pct = 0.316754 
+tt_sample_22 offset_after_cds_mv = 1.87114 offset_before_cds_mv = 52.6984 gain_spread_pct = 0.483806 
+tt_sample_23 offset_after_cds_mv = 0.938797 offset_before_cds_mv = 37.0777 gain_spread_pct = 0.572119 
+tt_sample_24 offset_after_cds_mv = 1.48162 offset_before_cds_mv = 53.9768 gain_spread_pct = 0.380523 
+tt_sample_25 offset_after_cds_mv = 1.59197 offset_before_cds_mv = 51.7704 gain_spread_pct = 0.469171 
+tt_sample_26 offset_after_cds_mv = 0.941297 offset_before_cds_mv = 43.5889 gain_spread_pct = 0.451366 
+tt_sample_27 offset_after_cds_mv = 2.0332 offset_before_cds_mv = 53.2755 gain_spread_pct = 0.338768 
+tt_sample_28 offset_after_cds_mv = 2.6927 offset_before_cds_mv = 64.7643 gain_spread_pct = 0.311789 
+tt_sample_29 offset_after_cds_mv = 1.34019 offset_before_cds_mv = 24.0103 gain_spread_pct = 0.458635 
+tt_sample_3 offset_after_cds_mv = 1.48285 offset_before_cds_mv = 31.0841 gain_spread_pct = 0.410868 
+tt_sample_30 offset_after_cds_mv = 1.12486 offset_before_cds_mv = 35.0073 gain_spread_pct = 0.366423 
+tt_sample_31 offset_after_cds_mv = 1.28448 offset_before_cds_mv = 42.8667 gain_spread_pct = 0.356809 
+tt_sample_32 offset_after_cds_mv = 1.85557 offset_before_cds_mv = 27.2129 gain_spread_pct = 0.365887 
+tt_sample_33 offset_after_cds_mv = 1.6978 offset_before_cds_mv = 54.4202 gain_spread_pct = 0.29422 
+tt_sample_34 offset_after_cds_mv = 1.30437 offset_before_cds_mv = 35.6904 gain_spread_pct = 0.295538 
+tt_sample_35 offset_after_cds_mv = 1.86696 offset_before_cds_mv = 45.7445 gain_spread_pct = 0.449919 
+tt_sample_36 offset_after_cds_mv = 1.32384 offset_before_cds_mv = 32.195 gain_spread_pct = 0.422679 
+tt_sample_37 offset_after_cds_mv = 1.99467 offset_before_cds_mv = 51.1884 gain_spread_pct = 0.252792 
+tt_sample_38 offset_after_cds_mv = 1.57767 offset_before_cds_mv = 43.3638 gain_spread_pct = 0.415797 
+tt_sample_39 offset_after_cds_mv = 1.17453 offset_before_cds_mv = 39.2218 gain_spread_pct = 0.239235 
+tt_sample_4 offset_after_cds_mv = 1.67954 offset_before_cds_mv = 37.6971 gain_spread_pct = 0.268099 
+tt_sample_40 offset_after_cds_mv = 1.6053 offset_before_cds_mv = 42.6805 gain_spread_pct = 0.301049 
+tt_sample_41 offset_after_cds_mv = 1.20564 offset_before_cds_mv = 43.591 gain_spread_pct = 0.29472 
+tt_sample_42 offset_after_cds_mv = 1.3093 offset_before_cds_mv = 38.4205 gain_spread_pct = 0.281523 
+tt_sample_43 offset_after_cds_mv = 1.14248 offset_before_cds_mv = 32.9809 gain_spread_pct = 0.405675 
+tt_sample_44 offset_after_cds_mv = 1.28239 offset_before_cds_mv = 44.5967 gain_spread_pct = 0.293132 
+tt_sample_45 offset_after_cds_mv = 1.50827 offset_before_cds_mv = 63.4355 gain_spread_pct = 0.317335 
+tt_sample_46 offset_after_cds_mv = 1.58434 offset_before_cds_mv = 29.6111 gain_spread_pct = 0.519612 
+tt_sample_47 offset_after_cds_mv = 1.09612 offset_before_cds_mv = 39.1088 gain_spread_pct = 0.469831 
+tt_sample_48 offset_after_cds_mv = 1.8561 offset_before_cds_mv = 35.8335 gain_spread_pct = 0.346971 
+tt_sample_49 offset_after_cds_mv = 1.48515 offset_before_cds_mv = 47.5205 gain_spread_pct = 0.266854 
+tt_sample_5 offset_after_cds_mv = 1.597 offset_before_cds_mv = 38.4429 gain_spread_pct = 0.435542 
+tt_sample_50 offset_after_cds_mv = 1.57342 offset_before_cds_mv = 41.4726 gain_spread_pct = 0.469198 
+tt_sample_51 offset_after_cds_mv = 2.29004 offset_before_cds_mv = 51.3474 gain_spread_pct = 0.341589 
+tt_sample_52 offset_after_cds_mv = 1.62249 offset_before_cds_mv = 45.5457 gain_spread_pct = 0.341249 
+tt_sample_53 offset_after_cds_mv = 1.57965 offset_before_cds_mv = 58.5556 gain_spread_pct = 0.339472 
+tt_sample_54 offset_after_cds_mv = 1.3276 offset_before_cds_mv = 49.0496 gain_spread_pct = 0.430372 
+tt_sample_55 offset_after_cds_mv = 1.62999 offset_before_cds_mv = 35.1131 gain_spread_pct = 0.415425 
+tt_sample_56 offset_after_cds_mv = 1.50649 offset_before_cds_mv = 41.9447 gain_spread_pct = 0.402317 
+tt_sample_57 offset_after_cds_mv = 1.69327 offset_before_cds_mv = 36.3812 gain_spread_pct = 0.208989 
+tt_sample_58 offset_after_cds_mv = 0.938272 offset_before_cds_mv = 44.8319 gain_spread_pct = 0.417114 
+tt_sample_59 offset_after_cds_mv = 1.91713 offset_before_cds_mv = 39.2901 gain_spread_pct = 0.492284 
+tt_sample_6 offset_after_cds_mv = 1.26106 offset_before_cds_mv = 31.8836 gain_spread_pct = 0.374266 
+tt_sample_60 offset_after_cds_mv = 1.4384 offset_before_cds_mv = 51.1447 gain_spread_pct = 0.330702 
+tt_sample_61 offset_after_cds_mv = 1.03247 offset_before_cds_mv = 38.3337 gain_spread_pct = 0.245744 
+tt_sample_62 offset_after_cds_mv = 1.48616 offset_before_cds_mv = 34.5302 gain_spread_pct = 0.475603 
+tt_sample_63 offset_after_cds_mv = 0.908514 offset_before_cds_mv = 38.8426 gain_spread_pct = 0.299302 
+tt_sample_64 offset_after_cds_mv = 1.5413 offset_before_cds_mv = 33.4278 gain_spread_pct = 0.355233 
+tt_sample_7 offset_after_cds_mv = 1.46239 offset_before_cds_mv = 75.252 gain_spread_pct = 0.311464 
+tt_sample_8 offset_after_cds_mv = 0.824591 offset_before_cds_mv = 46.6496 gain_spread_pct = 0.441717 
+tt_sample_9 offset_after_cds_mv = 1.57276 offset_before_cds_mv = 40.0663 gain_spread_pct = 0.418074 
 ```
