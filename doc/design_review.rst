@@ -634,11 +634,11 @@ passed in ``make corners`` or ``make crossings``, which CI does not run.
    * - F9
      - closed
      - gain_spread is met at every corner, 0.26 to 0.71 % over 8 samples at
-       each of tt, ss_cold and ff_hot (release sign-off run).
+       each of tt, ss_cold and ff_hot (recorded sign-off run).
    * - F14
      - closed
      - vref_resample_mv is at most 0.012 mV on both ranges at every corner
-       (capture benches of the release sign-off run).
+       (capture benches of the recorded sign-off run).
    * - R22, R23, R24, R28, R30, R33, R34
      - closed
      - Every cell opens with OPEN. gain_spread is met at every corner,
@@ -646,7 +646,7 @@ passed in ``make corners`` or ``make crossings``, which CI does not run.
        most 178 ps at ss_cold (tau_00_ps of the capture bench), the supply
        average is 0.873 mA at tt, and capture_error_r1 and model_agreement
        are met at every corner with the ADC starting from AVSS in the quiet
-       run and from AVDD in the ring run (release sign-off run).
+       run and from AVDD in the ring run (recorded sign-off run).
    * - R25, R26, R27
      - closed outside sign-off
      - readout bench from both ADC rails and frontend bench on the open
