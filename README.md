@@ -177,13 +177,12 @@ its use in a chip testbench.
 The project needs the sign-off command `signoff`, which judges every row
 against the locked limits. Only a run whose last line is SIGNOFF PASS is
 signed off. A run that ends in SIGNOFF OPEN has every failure listed in
-signoff/pending, and the macro is not signed off. `.ci/run` gives SIGNOFF OPEN
-for signoff/bucket_scope.toml and SIGNOFF PASS for the drawn array's own
-configuration, signoff/sample_array.toml.
-
-With the release bars (`signoff run --release`), where nothing may stay open,
-signoff/bucket_scope.toml gives SIGNOFF FAIL on gain_spread and
-signoff/sample_array.toml gives SIGNOFF PASS.
+signoff/pending, and the macro is not signed off. In the recorded run both
+signoff/bucket_scope.toml and the drawn array's own configuration,
+signoff/sample_array.toml, end in SIGNOFF PASS. signoff/pending still lists
+parts and review findings that no row judges (the delay line's layout and
+channel 0's gain at ff_hot). The release bars (`signoff run --release`) were
+not run on this tree.
 
 It also needs ngspice 45 with XSPICE and the Icarus Verilog co-simulation
 (d_cosim, ivlng), xschem, Icarus Verilog 13, Magic, netgen and KLayout, the
