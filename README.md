@@ -198,6 +198,9 @@ requirements.txt from pip.
 ## 5. Simulation time
 
 The CPU time of one whole-macro transient, and of its tolerances, is given in
-the design note "Whole-macro transient at the benches' tolerance". The whole of `.ci/run` took 26 minutes 4 seconds on 8 cores, 162.5 CPU-minutes in all (user time), most of
-it in the 18 whole-macro runs of the capture benches and the 16 of the mismatch
-bench, which on a 2-core machine is about 82 minutes.
+the design note "Whole-macro transient at the benches' tolerance". A clean clone of commit 40e1ee3 ran `.ci/run` with an empty HOME
+and a copy of shared/ beside it in 20 minutes 7 seconds of wall time, pinned
+to 6 of the 8 cores (`taskset -c 2-7`) while a second clean clone ran pinned to
+the other 2, with exit status 0 and SIGNOFF PASS for both configurations
+(103 CPU-minutes of user time). The run pinned to 2 cores is given in the
+design note on CI wall time.
