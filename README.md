@@ -202,5 +202,6 @@ the design note "Whole-macro transient at the benches' tolerance". A clean clone
 and a copy of shared/ beside it in 20 minutes 7 seconds of wall time, pinned
 to 6 of the 8 cores (`taskset -c 2-7`) while a second clean clone ran pinned to
 the other 2, with exit status 0 and SIGNOFF PASS for both configurations
-(103 CPU-minutes of user time). The run pinned to 2 cores is given in the
-design note on CI wall time.
+(103 CPU-minutes of user time). The clone pinned to 2 cores took 49 minutes
+23 seconds, also with exit status 0 and SIGNOFF PASS for both (design note on
+CI wall time).

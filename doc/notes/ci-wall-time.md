@@ -13,9 +13,9 @@ signoff/bucket_scope.toml and signoff/sample_array.toml. Six cores are fewer
 than the eight of the budget, so 20 minutes bounds the 8-core figure from
 above.
 
-The run pinned to 2 cores had finished the build, the tests and 6 of the 24
-mismatch samples after 22 minutes. At 103 CPU-minutes of work it needs about 52
-minutes on 2 cores, inside the 60-minute limit. Its end is not recorded here.
+The run pinned to 2 cores took 49 minutes 23 seconds of wall time and 96
+CPU-minutes of user time, with exit status 0 and SIGNOFF PASS for both
+configurations, inside the 60-minute limit.
 
 The work that CI does twice was removed before these runs: `make seq` ran the
 OpenROAD flow that `signoff run` runs again as bench seq_flow, and CI no longer
