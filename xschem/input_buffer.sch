@@ -15,10 +15,10 @@ T {sink bias, 100 uA local mirror, 1:10 into the sink diode} 200 600 0 0 0.25 0.
 T {ten VBN master units, 100 uA} 260 760 0 0 0.25 0.25 {}
 T {leg enable, no current while the sink is off} 260 960 0 0 0.25 0.25 {}
 T {local PMOS diode, 10 units at 100 uA} 560 760 0 0 0.25 0.25 {}
-T {1 mA into the sink diode, turns the sink gate on within a few ns} 560 960 0 0 0.25 0.25 {}
+T {1 mA into the sink diode} 560 960 0 0 0.25 0.25 {}
 T {turns M8 off} 860 760 0 0 0.25 0.25 {}
 T {sink} 200 1200 0 0 0.25 0.25 {}
-T {sink diode, 10 units at 1 mA, so the sink gate rides out SBUS's swing through the sink's Cgd within 0.2 ns and the follower keeps its gain at 100 MHz} 260 1360 0 0 0.25 0.25 {}
+T {sink diode, 10 units at 1 mA, so SBUS's swing through the sink's Cgd barely moves the sink gate and the follower keeps its gain at 100 MHz} 260 1360 0 0 0.25 0.25 {}
 T {6.9 mA at tt, within 5 % down to 0.25 V on SBUS at ss_cold} 560 1360 0 0 0.25 0.25 {}
 T {holds the sink off} 860 1360 0 0 0.25 0.25 {}
 T {N1 wire} 1140 -40 0 0 0.25 0.25 {}

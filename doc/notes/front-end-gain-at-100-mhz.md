@@ -40,7 +40,7 @@ gone.
 ## 3. Fix
 
 The sink diode has ten units at 1 mA, fed by a 1:10 PMOS mirror from a 100 uA
-local diode, so VSG recovers within about 0.2 ns and the mirror keeps its ratio.
+local diode, which takes ten VBN units.
 The frontend bench now prints the gain at 10 and 100 MHz and the droop beyond
 the hold node's own pole (gain_excess_droop_pct), which fell from about 2.2 % to
 0.10 % at tt. The sink's legs draw 1.1 mA more while SINK_EN is high, about
@@ -57,3 +57,14 @@ With the fix the capture benches gave, at tt, 1.12 mV rms of capture error and
 1.13 mV of model disagreement on range 1, 1.46 and 1.35 mV at ss_cold, and 3.22
 mV on range 2 at tt (signoff sim of capture and capture_r2, extracted array,
 5/0.15 cell switch).
+
+## 4. Side effect left open
+
+The ten VBN units of the local mirror load VBN, and their enable edge kicks it.
+The VREF excursion over cycles 0 to 3 rose from 15 to 24 mV in the first whole
+run to 62 to 86 mV in the recorded run (capture benches, vref_excursion_mv,
+both ranges, every corner). VREF is off SBUS during the capture and recovers
+before the first re-sample (vref_resample_mv at most 0.012 mV, cell reset
+0.15 to 0.54 mV from VREF), so no row moves, but the kick is larger than it
+needs to be. Feeding the local mirror from its own leg on IBIAS instead of VBN
+was not tried. It is listed in signoff/pending.
