@@ -89,11 +89,6 @@ C {devices/lab_pin.sym} 1200 -300 2 0 {name=l30 lab=AVDD}
 C {devices/lab_pin.sym} 1200 -330 2 0 {name=l31 lab=AVDD}
 C {devices/lab_pin.sym} 1200 -270 2 0 {name=l32 lab=VBP_L}
 T {parks VBP_L at AVDD} 1120 -380 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1180 140 0 0 {name=C1 gnd=AVSS value=50f m=1}
-C {devices/lab_pin.sym} 1180 130 2 0 {name=l33 lab=VBN_L}
-C {devices/parax_cap.sym} 1300 140 0 0 {name=C2 gnd=AVSS value=50f m=1}
-C {devices/lab_pin.sym} 1300 130 2 0 {name=l34 lab=VBP_L}
-T {bias lines along the line} 1140 80 0 0 0.2 0.2 {}
 T {enable: ARM and bias current present} 1640 -440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=MS1 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -166,12 +161,6 @@ C {devices/lab_pin.sym} 2240 -80 2 0 {name=l60 lab=AVSS}
 C {devices/lab_pin.sym} 2240 -110 2 0 {name=l61 lab=EN}
 C {devices/lab_pin.sym} 2240 -50 2 0 {name=l62 lab=AVSS}
 T {drives 22 reset gates} 2160 -160 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 2480 140 0 0 {name=C3 gnd=AVSS value=40f m=1}
-C {devices/lab_pin.sym} 2480 130 2 0 {name=l63 lab=EN}
-C {devices/parax_cap.sym} 2600 140 0 0 {name=C4 gnd=AVSS value=40f m=1}
-C {devices/lab_pin.sym} 2600 130 2 0 {name=l64 lab=EN_B}
-C {devices/parax_cap.sym} 2720 140 0 0 {name=C5 gnd=AVSS value=40f m=1}
-C {devices/lab_pin.sym} 2720 130 2 0 {name=l65 lab=ARM}
 T {22 taps, bit j of each bus is tap j-3; TAP[3] to TAP[18] are taps 0 to 15} 340 340 0 0 0.3 0.3 {}
 T {first starved inverter, output A} 340 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=MP1[21:0] L=1 W=9.8 nf=1 mult=1
@@ -282,10 +271,6 @@ C {devices/lab_pin.sym} 1200 720 2 0 {name=l111 lab=AVSS}
 C {devices/lab_pin.sym} 1200 690 2 0 {name=l112 lab=END}
 C {devices/lab_pin.sym} 1200 750 2 0 {name=l113 lab=AVSS}
 T {load of a next stage on tap 18} 1120 640 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 660 1160 0 0 {name=C6[21:0] gnd=AVSS value=1f m=1}
-C {devices/lab_pin.sym} 660 1150 2 0 {name=l114 lab=A[21:0]}
-C {devices/parax_cap.sym} 1180 1160 0 0 {name=C7[21:0] gnd=AVSS value=1f m=1}
-C {devices/lab_pin.sym} 1180 1150 2 0 {name=l115 lab=TAP[21:0]}
 T {second starved inverter, output TAP} 860 380 0 0 0.2 0.2 {}
 T {tap buffers, one gate load on every tap} 1380 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 500 0 0 {name=MP6[21:0] L=0.15 W=0.84 nf=1 mult=1
@@ -362,8 +347,6 @@ C {devices/lab_pin.sym} 2040 1160 2 0 {name=l153 lab=AVSS}
 C {devices/lab_pin.sym} 2040 1130 2 0 {name=l154 lab=XB[18:0]}
 C {devices/lab_pin.sym} 2040 1190 2 0 {name=l155 lab=AVSS}
 T {stack of three} 1960 1080 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 2280 1160 0 0 {name=C8[18:0] gnd=AVSS value=2f m=1}
-C {devices/lab_pin.sym} 2280 1150 2 0 {name=l156 lab=X[18:0]}
 T {NAND2 driver with RESAMPLE_B, about 25 fF of strobe line} 3000 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3060 500 0 0 {name=MP11[18:0] L=0.15 W=3 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
