@@ -67,7 +67,7 @@ def plot_samples(records, path):
     handles, labels = axes[0][0].get_legend_handles_labels()
     figure.legend(handles, labels, loc="lower center", ncol=4, frameon=False,
                   bbox_to_anchor=(0.5, 0.0))
-    figure.suptitle(f"Reconstructed samples, capture benches, {records.run['array']}", fontsize=9)
+    figure.suptitle(f"Reconstructed samples, capture benches, {records.run['drawn']}", fontsize=9)
     save(figure, path, bottom=0.22)
 
 
@@ -93,7 +93,7 @@ def plot_curves(records, path):
         axis.grid(alpha=0.3)
         axis.legend(loc="upper left")
     axes[0].set_ylabel("OUT (V)")
-    figure.suptitle(f"Transfer curves, capture benches, {records.run['array']}", fontsize=9)
+    figure.suptitle(f"Transfer curves, capture benches, {records.run['drawn']}", fontsize=9)
     save(figure, path)
 
 
@@ -130,7 +130,7 @@ def plot_mismatch(records, path):
     samples.grid(alpha=0.3, which="both")
     samples.legend(loc="center right")
     figure.suptitle(f"Channel offsets at the rail over {count} mismatch samples at tt, "
-                    f"{records.run['array']}", fontsize=9)
+                    f"{records.run['drawn']}", fontsize=9)
     save(figure, path)
 
 

@@ -1,0 +1,2 @@
+* delay_line
+.subckt delay_line FIRE ARM ARM_B OPEN
