@@ -532,10 +532,11 @@ recorded after the next whole sign-off run.
      - serious
      - The starving-device fault patches the delay line's schematic, which is
        no longer simulated once the delay line is drawn.
-     - The fault is planted again in the layout script or in a block that
-       stays schematic, and every patch is re-based on the redrawn
-       schematics.
-     - faults check of signoff run.
+     - The starving-current fault (faults/starving_master.patch) doubles the
+       VBN master diode in the bias block, which stays schematic, so every
+       starving device runs at half its current. Every patch is re-based on
+       the redrawn schematics.
+     - faults check of signoff run (starving_master fails strobe_window).
    * - R36
      - moderate
      - .ci/run named its two configurations, so another configuration would
@@ -663,9 +664,11 @@ passed in ``make corners`` or ``make crossings``, which CI does not run.
      - closed
      - CI wall times are recorded in the README with the runs named.
    * - R35
-     - open
-     - The delay line is not drawn yet, so the starving-mirror fault still
-       acts on a simulated schematic.
+     - closed once the faults check passes
+     - The starving-current fault is planted in the bias block, which stays
+       schematic; its strobe run at tt moved the window from 6.03 to 9.82 ns
+       on the schematic delay line without wire loads (signoff sim of the
+       strobe bench).
    * - R36
      - open
      - .ci/run runs every configuration in signoff/. It is closed once a CI
