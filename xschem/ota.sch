@@ -4,80 +4,111 @@ K {}
 V {}
 S {}
 E {}
-T {ota.sch  Two-stage Miller OTA with NMOS input} 0 -300 0 0 0.4 0.4 {}
-C {devices/ipin.sym} 40 -230 0 0 {name=p1 lab=INP}
-C {devices/ipin.sym} 40 -200 0 0 {name=p2 lab=INN}
-C {devices/opin.sym} 40 -170 0 0 {name=p3 lab=OUT}
-C {devices/ipin.sym} 40 -140 0 0 {name=p4 lab=VBO}
-C {devices/iopin.sym} 40 -110 0 0 {name=p5 lab=AVDD}
-C {devices/iopin.sym} 40 -80 0 0 {name=p6 lab=AVSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M1 L=0.5 W=8 nf=1 mult=1
+T {ota.sch  Two-stage Miller OTA with NMOS input} 0 -260 0 0 0.4 0.4 {}
+T {input pair, lvt keeps the tail above 0.15 V at ss_cold} 460 130 0 0 0.25 0.25 {}
+T {lvt load leaves the pair drain headroom at ss_cold} 460 -30 0 0 0.25 0.25 {}
+T {tail, units of the W=2 L=1 VBO master} 380 290 0 0 0.25 0.25 {}
+T {second stage, load units in the ratio of the currents} 1140 -30 0 0 0.25 0.25 {}
+T {output sink, units of the VBO master} 1140 310 0 0 0.25 0.25 {}
+T {nulling resistor near 1/gm of M6} 720 230 0 0 0.25 0.25 {}
+T {Miller capacitor, bottom plate on OUT} 930 150 0 0 0.25 0.25 {}
+N 100 -100 280 -100 {lab=AVDD}
+N 280 -100 420 -100 {lab=AVDD}
+N 420 -100 1120 -100 {lab=AVDD}
+N 1120 -100 1160 -100 {lab=AVDD}
+N 100 400 350 400 {lab=AVSS}
+N 350 400 1120 400 {lab=AVSS}
+N 1120 400 1160 400 {lab=AVSS}
+N 280 0 280 -30 {lab=AVDD}
+N 280 -30 280 -100 {lab=AVDD}
+N 420 0 420 -30 {lab=AVDD}
+N 420 -30 420 -100 {lab=AVDD}
+N 1120 0 1120 -30 {lab=AVDD}
+N 1120 -30 1120 -100 {lab=AVDD}
+N 350 300 350 330 {lab=AVSS}
+N 350 330 350 400 {lab=AVSS}
+N 1120 300 1120 330 {lab=AVSS}
+N 1120 330 1120 400 {lab=AVSS}
+N 280 160 300 160 {lab=AVSS}
+N 420 160 440 160 {lab=AVSS}
+N 860 180 860 160 {lab=AVSS}
+N 100 160 240 160 {lab=INN}
+N 100 100 360 100 {lab=INP}
+N 360 100 360 160 {lab=INP}
+N 360 160 380 160 {lab=INP}
+N 280 30 280 60 {lab=DIODE}
+N 280 60 280 130 {lab=DIODE}
+N 280 60 320 60 {lab=DIODE}
+N 320 60 320 0 {lab=DIODE}
+N 320 0 350 0 {lab=DIODE}
+N 350 0 380 0 {lab=DIODE}
+N 280 190 280 220 {lab=TAIL}
+N 280 220 350 220 {lab=TAIL}
+N 350 220 385 220 {lab=TAIL}
+N 385 220 420 220 {lab=TAIL}
+N 420 220 420 190 {lab=TAIL}
+N 350 220 350 270 {lab=TAIL}
+N 100 300 290 300 {lab=VBO}
+N 290 300 310 300 {lab=VBO}
+N 290 300 290 240 {lab=VBO}
+N 290 240 1060 240 {lab=VBO}
+N 1060 240 1060 300 {lab=VBO}
+N 1060 300 1080 300 {lab=VBO}
+N 420 30 420 80 {lab=FIRST}
+N 420 80 420 130 {lab=FIRST}
+N 420 80 620 80 {lab=FIRST}
+N 620 80 800 80 {lab=FIRST}
+N 800 80 1060 80 {lab=FIRST}
+N 1060 80 1060 0 {lab=FIRST}
+N 1060 0 1080 0 {lab=FIRST}
+N 800 80 800 200 {lab=FIRST}
+N 800 200 830 200 {lab=FIRST}
+N 890 200 920 200 {lab=ZERO}
+N 920 200 950 200 {lab=ZERO}
+N 1010 200 1120 200 {lab=OUT}
+N 1120 200 1220 200 {lab=OUT}
+N 1120 30 1120 200 {lab=OUT}
+N 1120 200 1120 270 {lab=OUT}
+C {devices/ipin.sym} 100 100 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} 100 160 0 0 {name=p2 lab=INN}
+C {devices/opin.sym} 1220 200 0 0 {name=p3 lab=OUT}
+C {devices/ipin.sym} 100 300 0 0 {name=p4 lab=VBO}
+C {devices/iopin.sym} 100 -100 2 0 {name=p5 lab=AVDD}
+C {devices/iopin.sym} 100 400 2 0 {name=p6 lab=AVSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 160 0 0 {name=M1 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l1 lab=INN}
-C {devices/lab_pin.sym} 220 200 2 0 {name=l2 lab=AVSS}
-C {devices/lab_pin.sym} 220 170 2 0 {name=l3 lab=DIODE}
-C {devices/lab_pin.sym} 220 230 2 0 {name=l4 lab=TAIL}
-T {input pair, lvt keeps the tail above 0.15 V at ss_cold} 260 190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=M2 L=0.5 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 160 0 0 {name=M2 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l5 lab=INP}
-C {devices/lab_pin.sym} 520 200 2 0 {name=l6 lab=AVSS}
-C {devices/lab_pin.sym} 520 170 2 0 {name=l7 lab=FIRST}
-C {devices/lab_pin.sym} 520 230 2 0 {name=l8 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 1 {name=M3 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l9 lab=DIODE}
-C {devices/lab_pin.sym} 220 0 2 0 {name=l10 lab=AVDD}
-C {devices/lab_pin.sym} 220 -30 2 0 {name=l11 lab=AVDD}
-C {devices/lab_pin.sym} 220 30 2 0 {name=l12 lab=DIODE}
-T {lvt load leaves the pair drain headroom at ss_cold} 260 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l13 lab=DIODE}
-C {devices/lab_pin.sym} 520 0 2 0 {name=l14 lab=AVDD}
-C {devices/lab_pin.sym} 520 -30 2 0 {name=l15 lab=AVDD}
-C {devices/lab_pin.sym} 520 30 2 0 {name=l16 lab=FIRST}
-C {sky130_fd_pr/nfet_01v8.sym} 350 400 0 0 {name=M5 L=1 W=2 nf=1 mult=4
+C {sky130_fd_pr/nfet_01v8.sym} 330 300 0 0 {name=M5 L=1 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 330 400 0 0 {name=l17 lab=VBO}
-C {devices/lab_pin.sym} 370 400 2 0 {name=l18 lab=AVSS}
-C {devices/lab_pin.sym} 370 370 2 0 {name=l19 lab=TAIL}
-C {devices/lab_pin.sym} 370 430 2 0 {name=l20 lab=AVSS}
-T {tail, units of the W=2 L=1 VBO master} 410 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M6 L=0.5 W=4 nf=1 mult=8
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=M6 L=0.5 W=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l21 lab=FIRST}
-C {devices/lab_pin.sym} 920 0 2 0 {name=l22 lab=AVDD}
-C {devices/lab_pin.sym} 920 -30 2 0 {name=l23 lab=AVDD}
-C {devices/lab_pin.sym} 920 30 2 0 {name=l24 lab=OUT}
-T {second stage, load units in the ratio of the currents} 960 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M7 L=1 W=2 nf=1 mult=16
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M7 L=1 W=2 nf=1 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l25 lab=VBO}
-C {devices/lab_pin.sym} 920 200 2 0 {name=l26 lab=AVSS}
-C {devices/lab_pin.sym} 920 170 2 0 {name=l27 lab=OUT}
-C {devices/lab_pin.sym} 920 230 2 0 {name=l28 lab=AVSS}
-T {output sink, units of the VBO master} 960 190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 700 400 0 0 {name=R1 L=15 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 370 2 0 {name=l29 lab=FIRST}
-C {devices/lab_pin.sym} 700 430 2 0 {name=l30 lab=ZERO}
-C {devices/lab_pin.sym} 680 400 0 0 {name=l31 lab=AVSS}
-T {nulling resistor near 1/gm of M6} 740 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=C1 model=cap_mim_m3_1 W=19.8 L=19.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 370 2 0 {name=l32 lab=ZERO}
-C {devices/lab_pin.sym} 900 430 2 0 {name=l33 lab=OUT}
-T {Miller capacitor, bottom plate on OUT} 940 390 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 860 200 3 1 {name=R1 L=15 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 200 3 0 {name=C1 model=cap_mim_m3_1 W=19.8 L=19.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 160 2 0 {name=l1 lab=AVSS}
+C {devices/lab_pin.sym} 440 160 2 0 {name=l2 lab=AVSS}
+C {devices/lab_pin.sym} 860 160 1 0 {name=l3 lab=AVSS}
+C {devices/lab_wire.sym} 350 0 0 0 {name=l4 lab=DIODE}
+C {devices/lab_wire.sym} 385 220 0 0 {name=l5 lab=TAIL}
+C {devices/lab_wire.sym} 620 80 0 0 {name=l6 lab=FIRST}
+C {devices/lab_wire.sym} 920 200 0 0 {name=l7 lab=ZERO}
