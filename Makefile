@@ -168,7 +168,28 @@ array-lvs: netlist array
 array-pex: typ
 
 array-png: array
-	$(KLAYOUT_PY) layout/sample_array_png.py $(ARRAY_GDS) doc/sample_array.png
+	$(KLAYOUT_PY) layout/layout_png.py $(ARRAY_GDS) doc/sample_array.png
+
+# ------------------------------------------------------------------------------
+# Delay line layout
+# ------------------------------------------------------------------------------
+
+DELAY_CONFIG := signoff/delay_line.toml
+DELAY_GDS    := build/gds/delay_line.gds
+
+.PHONY: delay-line delay-line-lvs delay-line-png
+
+delay-line:
+	@mkdir -p $(dir $(DELAY_GDS))
+	rm -f $(DELAY_GDS)
+	$(MAGIC) layout/delay_line.tcl < /dev/null > build/gds/delay_line.log 2>&1
+	@test -s $(DELAY_GDS) || { echo "Magic wrote no $(DELAY_GDS), see build/gds/delay_line.log"; exit 1; }
+
+delay-line-lvs: netlist delay-line
+	signoff run $(DELAY_CONFIG) --only drc,lvs
+
+delay-line-png: delay-line
+	$(KLAYOUT_PY) layout/layout_png.py $(DELAY_GDS) doc/delay_line.png
 
 # ------------------------------------------------------------------------------
 # Sequencer
