@@ -189,7 +189,7 @@ delay-line-lvs: netlist delay-line
 	signoff run $(DELAY_CONFIG) --only drc,lvs
 
 delay-line-png: delay-line
-	$(KLAYOUT_PY) layout/layout_png.py $(DELAY_GDS) doc/delay_line.png
+	$(KLAYOUT_PY) layout/layout_png.py $(DELAY_GDS) doc/delay_line.png 2400 220
 
 # ------------------------------------------------------------------------------
 # Sequencer

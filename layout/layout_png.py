@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# sample_array_png.py  Picture of the sampler array layout
+# layout_png.py  Picture of a drawn layout
 # ==============================================================================
 
-# doc/sample_array.png is made by this script from build/gds/sample_array.gds
-# (make array-png) and is committed with it; redraw it after a layout change.
+# The pictures in doc (sample_array.png, delay_line.png) are made by this script
+# from the GDS in build/gds (make array-png, make delay-line-png) and are
+# committed with it; redraw one after its layout changes.
 
 import os
 import sys
@@ -18,7 +19,7 @@ LAYERS    = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 
-def main(gds, png):
+def main(gds, png, width, height):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -28,10 +29,11 @@ def main(gds, png):
         view.load_layer_props(LAYERS)
     view.max_hier()
     view.zoom_box(view.cellview(0).cell.dbbox().enlarged(1.0, 1.0))
-    view.save_image(png, WIDTH_PX, HEIGHT_PX)
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: sample_array_png.py LAYOUT.gds PICTURE.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 5):
+        sys.exit("usage: layout_png.py LAYOUT.gds PICTURE.png [WIDTH_PX HEIGHT_PX]")
+    size = (int(sys.argv[3]), int(sys.argv[4])) if len(sys.argv) == 5 else (WIDTH_PX, HEIGHT_PX)
+    main(sys.argv[1], sys.argv[2], *size)
