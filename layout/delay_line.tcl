@@ -622,7 +622,7 @@ ring_line $p_top [expr {$row_right + 0.6}] [expr {$end_x + 0.8}]
 stack [expr {$row_right + [lindex $supply_x 0]}] [expr {$p_top - 0.085}] via3
 ring_line $n_top [expr {$row_right - 0.2}] [expr {$end_x + 0.8}]
 stack [expr {$row_right + [lindex $supply_x 0]}] [expr {$n_top - 0.085}] via3
-set row_end [expr {$end_x + 3.0}]
+set row_end [expr {$end_x + 4.0}]
 
 # ------------------------------------------------------------------------------
 # Leading end: bias mirrors and enable
@@ -756,6 +756,21 @@ set avss_rails [list $n_top [expr {$stage_height + $gate_n_top}]]
 foreach y [concat $avdd_rails $avss_rails] {
     rect m4 $row_start [expr {$y - 0.6}] $row_end [expr {$y + 0.4}]
 }
+# The stage rails are strapped by metal 5 in every column, about 1.5 Ohm from
+# the bias end to the last tap, so a switching stage moves its starver's source
+# by some 0.03 mV. Metal 5 keeps clear of the tap trunks on metal 3.
+set strap_avdd [list [expr {$p_top - 6.0}] [expr {$p_top + 0.2}] [expr {$p_top - 0.6}]]
+set strap_avss [list [expr {$n_top - 3.9}] [expr {$n_top + 0.7}] [expr {$n_top - 0.1}]]
+foreach strap [list $strap_avdd $strap_avss] {
+    lassign $strap low high centre
+    rect m5 $row_start $low $row_end $high
+    for {set t $first_tap} {$t <= $last_tap + 1} {incr t} {
+        set x [expr {$t * $pitch + $pitch / 2}]
+        pad m4 $x $centre 0.8
+        pad via4 $x $centre 0.6
+    }
+}
+
 # both AVDD rails joined at each end of the row
 foreach x [list [expr {$p_right + 1.0}] [expr {$end_x + 2.0}]] {
     via via3 $x [expr {[lindex $avdd_rails 0] - 0.1}]
