@@ -756,19 +756,18 @@ set avss_rails [list $n_top [expr {$stage_height + $gate_n_top}]]
 foreach y [concat $avdd_rails $avss_rails] {
     rect m4 $row_start [expr {$y - 0.6}] $row_end [expr {$y + 0.4}]
 }
-# The stage rails are strapped by metal 5 in every column, about 1.5 Ohm from
-# the bias end to the last tap, so a switching stage moves its starver's source
-# by some 0.03 mV. Metal 5 keeps clear of the tap trunks on metal 3.
-set strap_avdd [list [expr {$p_top - 6.0}] [expr {$p_top + 0.2}] [expr {$p_top - 0.6}]]
-set strap_avss [list [expr {$n_top - 3.9}] [expr {$n_top + 0.7}] [expr {$n_top - 0.1}]]
-foreach strap [list $strap_avdd $strap_avss] {
-    lassign $strap low high centre
-    rect m5 $row_start $low $row_end $high
-    for {set t $first_tap} {$t <= $last_tap + 1} {incr t} {
-        set x [expr {$t * $pitch + $pitch / 2}]
-        pad m4 $x $centre 0.8
-        pad via4 $x $centre 0.6
-    }
+# AVDD is strapped by metal 5 under the stage, below the tap trunks, and AVSS
+# by a 3 um metal 4 rail, about 1.5 and 3.5 Ohm from the bias end to the last
+# tap, so a switching stage moves its starvers' sources by under 0.1 mV.
+set strap_y [list [lindex $vbp_strip 1] [expr {$chain_y - 0.6}]]
+rect m5 $row_start [lindex $strap_y 0] $row_end [lindex $strap_y 1]
+rect m4 $row_start [expr {$n_top + 0.4}] $row_end [expr {$n_top + 2.4}]
+for {set t $first_tap} {$t <= $last_tap} {incr t} {
+    set x [expr {$t * $pitch + 12.9}]
+    set y [expr {[lindex $strap_y 1] - 0.9}]
+    rect m4 [expr {$x - 0.4}] $y [expr {$x + 0.4}] $p_top
+    pad m4 $x $y 0.8
+    pad via4 $x $y 0.6
 }
 
 # both AVDD rails joined at each end of the row
