@@ -11,7 +11,10 @@ to 15 are the cell `strobe_gate` and the three dummy gates are the cell
 `dummy_gate`, which adds MP14 and MN14. The bias and enable section is drawn at
 the leading end (x = -116.8 to -51.5) and the END inverter at the trailing end
 (x = 285 to 293.4). Every device comes from the kit's generator with its own
-guard ring, and every size is a variable at the top of the script.
+guard ring, and every size is a variable at the top of the script. The device
+columns follow the devices' lengths and the bands their widths, so the starvers
+and the local mirror can be resized in the script alone. A starver length much
+above 1 um would no longer fit six devices in the 15 um column.
 
 The row is built from the bands below, from the bottom edge (y = -2.0) up, in
 the script's coordinates.
