@@ -24,19 +24,19 @@ xbias     ibias busy_a busy_a_b vbn vbp vpre vref vcm vbo avdd 0 bias
 vbusy     busy_in    0  {dvdd}
 vrefbus   refbus_in  0  {dvdd}
 vpark     park_in    0  {dvdd}
-vfire     fire_in    0  pwl(0 0 1n 0 1.15n {dvdd} 18n {dvdd} 18.15n 0)
+vfire     fire_in    0  pwl(0 0 1n 0 1.15n {dvdd} 22n {dvdd} 22.15n 0)
 
 * Every cell tracks from OPEN, which falls after the last trailing tap and
 * before FIRE falls, as in the capture cycle.
-vopen     open_in    0  pwl(0 {dvdd} 16n {dvdd} 16.15n 0)
+vopen     open_in    0  pwl(0 {dvdd} 20n {dvdd} 20.15n 0)
 
-* ARM falls once the falling FIRE edge has left the last stage (34.5 ns at
+* ARM falls once the falling FIRE edge has left the last stage (about 37 ns at
 * ss_cold), as it does in the sequence.
-varm      arm_in     0  pwl(0 {dvdd} 37n {dvdd} 37.15n 0)
+varm      arm_in     0  pwl(0 {dvdd} 41n {dvdd} 41.15n 0)
 
-* even cells re-sampled from 39 ns, odd cells from 44 ns, with ARM low
-vrs_even  rs_even    0  pwl(0 0 39n 0 39.15n {dvdd} 42n {dvdd} 42.15n 0)
-vrs_odd   rs_odd     0  pwl(0 0 44n 0 44.15n {dvdd} 47n {dvdd} 47.15n 0)
+* even cells re-sampled from 43 ns, odd cells from 48 ns, with ARM low
+vrs_even  rs_even    0  pwl(0 0 43n 0 43.15n {dvdd} 46n {dvdd} 46.15n 0)
+vrs_odd   rs_odd     0  pwl(0 0 48n 0 48.15n {dvdd} 51n {dvdd} 51.15n 0)
 
 xrbusy    busy_in    busy_a  busy_a_b  avdd 0 receiver
 xrrefbus  refbus_in  refbus  refbus_b  avdd 0 receiver
@@ -77,7 +77,7 @@ xarray sbus col vref refbus park vbp
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + avdd 0 sample_array
 
-.tran 5p 48n 0 0.5n
+.tran 5p 52n 0 0.5n
 
 .control
 set num_threads=1
@@ -143,9 +143,9 @@ let closed = vector(19)
 let after  = vector(19)
 let k = 0
 while k < 16
-  meas tran veven find v(s$&k) at=41.5n
-  meas tran vodd  find v(s$&k) at=46.5n
-  meas tran vlate max  v(s$&k) from=18n to=39n
+  meas tran veven find v(s$&k) at=45.5n
+  meas tran vodd  find v(s$&k) at=50.5n
+  meas tran vlate max  v(s$&k) from=22n to=43n
   if k % 2 = 0
     let opened[k] = veven
     let closed[k] = vodd
@@ -158,9 +158,9 @@ while k < 16
 end
 let d = 0
 while d < 3
-  meas tran veven find v(sd$&d) at=41.5n
-  meas tran vodd  find v(sd$&d) at=46.5n
-  meas tran vlate max  v(sd$&d) from=18n to=39n
+  meas tran veven find v(sd$&d) at=45.5n
+  meas tran vodd  find v(sd$&d) at=50.5n
+  meas tran vlate max  v(sd$&d) from=22n to=43n
   let closed[16 + d] = vecmax(veven + vodd)
   let after[16 + d]  = vlate
   let d = d + 1

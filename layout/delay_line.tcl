@@ -7,9 +7,9 @@
 # ------------------------------------------------------------------------------
 # stage
 set starve_p_w    9.8
-set starve_p_l    1.0
+set starve_p_l    0.5
 set starve_n_w    2.5
-set starve_n_l    1.0
+set starve_n_l    0.5
 set stage_p_w     1.4
 set stage_n_w     0.7
 set stage_l       0.25
@@ -26,15 +26,16 @@ set driver_n_w    6.0
 set driver_nf     2
 
 # bias and enable
-set mb1_w         16.0
+set mb1_w         32.0
 set mb2_w         1.0
-set mb3_w         2.0
+set mb3_w         1.0
 set mb4_w         0.42
-set mb5_w         4.0
+set mb5_w         8.0
 set mb6_w         1.0
-set mb7_w         8.0
+set mb7_w         4.0
 set mb8_w         0.42
 set mirror_l      1.0
+set diode_l       0.5
 set ms1_w         8.0
 set ms2_w         0.42
 set ms3_w         0.42
@@ -641,7 +642,7 @@ foreach net $tracks {
 set p_row [list \
     [list mb1 p $mb1_w $mirror_l ring VBP pair] \
     [list mb2 p $mb2_w $short_l  pair ARM_B VBN_L] \
-    [list mb7 p $mb7_w $mirror_l ring VBP_L pair VBP_L] \
+    [list mb7 p $mb7_w $diode_l  ring VBP_L pair VBP_L] \
     [list mb8 p $mb8_w $short_l  pair ARM ring] \
     [list ms1 p $ms1_w $mirror_l ring VBP pair] \
     [list ms2 p $ms2_w $short_l  pair ARM_B SENSE] \
@@ -650,7 +651,7 @@ set p_row [list \
 set n_row [list \
     [list mb5 n $mb5_w $mirror_l ring VBN pair] \
     [list mb6 n $mb6_w $short_l  pair ARM VBP_L] \
-    [list mb3 n $mb3_w $mirror_l ring VBN_L pair VBN_L] \
+    [list mb3 n $mb3_w $diode_l  ring VBN_L pair VBN_L] \
     [list mb4 n $mb4_w $short_l  pair ARM_B ring] \
     [list ms8 n $ms8_w $sense_l  ring AVDD pair] \
     [list ms3 n $ms3_w $sense_l  pair AVDD SENSE] \
