@@ -509,19 +509,42 @@ of the macro.
 
    The sampler array (``make array-png``).
 
+The delay line is the second drawn block (``make delay-line``). Its 22 taps
+are one drawn cell in one row at the array's 15 µm pitch, below the array, so
+that each strobe driver sits under its own cell. The strobe gates are a second
+cell and the dummy gates a third, and the local bias and enable section is at
+the leading end. Supply lines between the columns shield every tap and strobe
+line from its neighbours' (at most 7.4 aF between two columns in the
+extraction). Its configuration, signoff/delay_line.toml, runs DRC, LVS, a
+planted layout fault and the strobe_window row on the extracted line loaded by
+the array. The capture, mismatch, droop and strobe benches of the macro
+simulate both drawn blocks as extracted.
+
+On the extracted line the window is 7.69 ns at tt, 10.51 ns at ss_cold and
+6.45 ns at ff_hot (strobe runs of signoff/delay_line.toml), so strobe_window is
+missed at ss_cold. The interval scatter under mismatch (``make intervals``) has
+not been recorded.
+
+.. figure:: delay_line.png
+   :width: 700
+
+   The delay line (``make delay-line-png``).
+
 9. Open items
 =============
 
 The macro is not signed off while any row stands on the pending list of the
 sign-off configuration. The open items are the following.
 
-- The channel-to-channel gain spread exceeds 1.5 %. Channel 0 holds about 1 %
-  more gain than the others because no cell closes before its hold edge, and a
-  leading dummy cell that would give it the same history is not built. Four
-  repairs are recorded in the design notes.
-- VREF ends the first re-sample cycle 0.24 mV low at ff_hot, after the first
-  SAMPLE switches the ADC's load onto OUT, against the 0.1 mV budget of the
-  bias section. It ends every re-sample cycle within 0.035 mV at tt.
+- The strobe window on the extracted delay line is 10.51 ns at ss_cold,
+  above the 9.6 ns limit. The drawn wiring on each tap makes the tap delay
+  follow the switch threshold, and the spread from ss_cold to ff_hot (1.63)
+  is wider than the limits allow (1.5). Three attempts are recorded in the
+  design notes.
+- Channel 0's gain without mismatch lies 0.25 % from the others at ff_hot,
+  against 0.2 % in the design review. The leading dummy is not built.
+- VREF moves by 62 to 86 mV over cycles 0 to 3 and recovers before the first
+  re-sample. The local sink mirror on its own leg is not built.
 - The stretch row for the offset after CDS is missed. It gates nothing.
 
 The rows that the sign-off run did not meet are given in the following table,

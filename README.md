@@ -119,6 +119,26 @@ droop row with the schematic front end driving SBUS
 
 ![Sampler array layout](doc/sample_array.png)
 
+### 2.2 Delay line layout
+
+The delay line is drawn by layout/delay_line.tcl in one row at the array's
+15 um pitch, to sit below the array with each strobe driver under its own
+cell. Its 22 taps are one drawn cell, the 16 strobe gates another and the three
+dummy gates a third, with the local bias and enable section at the leading end;
+13,793 um2 in all as first drawn. Each tap and strobe line is shielded by
+supply lines between the columns (at most 7.4 aF between two columns' lines
+in the extraction). Its configuration, signoff/delay_line.toml, runs DRC, LVS,
+the planted fault faults/open_stub_on_arm.patch (caught by LVS) and the
+strobe_window row on the extracted line loaded by the schematic array. The
+drawn wiring slowed the line 2.6 times at first. Re-centred (local mirror at
+twice its ratio, starvers at L = 0.5), the window is 7.69 ns at tt and 6.45 ns
+at ff_hot, but 10.51 ns at ss_cold against 9.6, and that row is listed in
+signoff/pending (strobe runs of signoff/delay_line.toml, extracted). The
+capture, mismatch, droop and strobe benches of the macro simulate both drawn
+blocks as extracted.
+
+![Delay line layout](doc/delay_line.png)
+
 ## 3. Getting started
 
 Two commands set up and run everything on a fresh machine with the tools of
@@ -144,6 +164,10 @@ The Makefile has the following targets.
 | array-lvs | DRC and LVS of the drawn array (`signoff run signoff/sample_array.toml --only drc,lvs`) |
 | array-pex | capture bench at tt with the extracted array in the macro |
 | array-png | the layout picture doc/sample_array.png |
+| delay-line | draws the delay line with Magic into build/gds/delay_line.gds |
+| delay-line-lvs | DRC and LVS of the drawn delay line (`signoff run signoff/delay_line.toml --only drc,lvs`) |
+| delay-line-png | the layout picture doc/delay_line.png |
+| intervals | hold-interval scatter over 16 fixed-seed samples at tt and ss_cold, extracted and schematic, recorded in doc/intervals.md |
 | model     | self-check of the real-number model in Icarus, on a ramp and a step against closed-form answers |
 | model-records | rail sweep and 200 rings on the model, recorded in doc/model_records.md |
 | seq       | the sequencer's testbench and reset test around the model, then its OpenROAD flow with the slack and route figures |
@@ -153,7 +177,7 @@ The Makefile has the following targets.
 | test      | the tests of the measurement, reconstruction, model and record code |
 
 CI runs `.ci/run`, which installs what a fresh machine lacks, netlists every
-schematic, draws the array, runs `make setup test model datasheet`, runs
+schematic, draws the array and the delay line, runs `make setup test model datasheet`, runs
 `signoff run` whole on every configuration in signoff/ (each file that is not a
 limits file), and prints signoff/pending. The sign-off run of bucket_scope runs
 the sequencer's bench and its flow (benches seq_bench and seq_flow) and the

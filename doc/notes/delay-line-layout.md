@@ -128,6 +128,39 @@ the line. The line's own interval of 973 ps corresponds to a window of 15.6 ns,
 is larger than the gate load that the two nodes carry in the schematic, and the
 coupling between each stage's input and output lines. No device size was changed.
 
+## 3.1 Re-centring on the extracted line
+
+The wire-load estimates of the schematic (1 fF on A and TAP, 2 fF on X) were
+removed when the line was drawn, and the extracted loads replaced them. Each
+attempt below was a strobe run of signoff/delay_line.toml (`signoff sim
+signoff/delay_line.toml strobe --corner C`), on the extracted line loaded by
+the schematic array.
+
+| Attempt | Change                                                          | tt interval | tt      | ss_cold  | ff_hot  |
+|---------|-----------------------------------------------------------------|-------------|---------|----------|---------|
+| 1       | as first drawn (starvers 9.8/1 and 2.5/1, MB1 16/1, MB5 4/1)    | 973 ps      | 15.6 ns |          |         |
+| 2       | local mirror at twice its ratio (MB1 32/1, MB5 8/1)             | 647 ps      | 10.35 ns |         |         |
+| 3       | also starvers at L = 0.5, local diodes MB3 1/0.5 and MB7 4/0.5  | 481 ps      | 7.69 ns | 10.51 ns | 6.45 ns |
+
+Doubling the current shortened a tap only from 973 to 647 ps, so about 320 ps
+of each tap at tt does not scale with the starving current. That part is the
+time a starved ramp takes to reach the next switch's threshold, and it grows
+with the threshold at ss_cold. Attempt 3 gives a ratio of 1.63 between ss_cold
+and ff_hot, against 1.5 between the limits, so no common scale of the current
+meets both corners, and strobe_window stays missed at ss_cold (10.51 ns against
+9.6). The schematic without wire loads gives 6.03, 7.60 and 5.41 ns at the
+three corners (ratio 1.40), so the drawn wiring widens the spread as well as
+slowing the line. A fix needs a tap whose delay depends less on the switch
+threshold, for example starvers that dominate the tap delay at every corner
+with less wiring on A and TAP; the earlier schematic attempts with
+threshold-referenced currents are in the note on the delay line's supply
+dependence. None is built, and the row is listed in signoff/pending.
+
+The strobe testbench dropped OPEN at 16 ns, which on the first drawn line
+closed strobes 12 to 15 before their taps. OPEN now falls at 20 ns, FIRE at
+22 ns and ARM at 41 ns, so the last dummy (14.8 ns after FIRE at ss_cold in
+attempt 3) closes on its own tap.
+
 ## 4. Failures found while drawing
 
 - The first GDS held the generator's scratch cell as its top. The bias devices
