@@ -520,8 +520,8 @@ planted layout fault and the strobe_window row on the extracted line loaded by
 the array. The capture, mismatch, droop and strobe benches of the macro
 simulate both drawn blocks as extracted.
 
-On the extracted line the window is 7.69 ns at tt, 10.51 ns at ss_cold and
-6.45 ns at ff_hot (strobe runs of signoff/delay_line.toml), so strobe_window is
+On the extracted line the window is 7.81 ns at tt, 10.59 ns at ss_cold and
+6.59 ns at ff_hot (strobe runs of signoff/delay_line.toml), so strobe_window is
 missed at ss_cold. The interval scatter under mismatch (``make intervals``) has
 not been recorded.
 
@@ -536,9 +536,9 @@ not been recorded.
 The macro is not signed off while any row stands on the pending list of the
 sign-off configuration. The open items are the following.
 
-- The strobe window on the extracted delay line is 10.51 ns at ss_cold,
+- The strobe window on the extracted delay line is 10.59 ns at ss_cold,
   above the 9.6 ns limit. The drawn wiring on each tap makes the tap delay
-  follow the switch threshold, and the spread from ss_cold to ff_hot (1.63)
+  follow the switch threshold, and the spread from ss_cold to ff_hot (1.61)
   is wider than the limits allow (1.5). Three attempts are recorded in the
   design notes.
 - Channel 0's gain without mismatch lies 0.25 % from the others at ff_hot,

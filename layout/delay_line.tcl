@@ -30,9 +30,9 @@ set mb1_w         32.0
 set mb2_w         1.0
 set mb3_w         1.0
 set mb4_w         0.42
-set mb5_w         8.0
+set mb5_w         4.0
 set mb6_w         1.0
-set mb7_w         4.0
+set mb7_w         2.0
 set mb8_w         0.42
 set mirror_l      1.0
 set diode_l       0.5
@@ -231,8 +231,17 @@ proc columns {start devices} {
 # ------------------------------------------------------------------------------
 load delay_stage
 
-lassign [columns 0.55 [list $mp_starve $mp_stage $mp_reset $mp_buffer $mp_stage $mp_starve]] \
-    xa xb xc xd xe xf
+# The starvers keep the slot of a 1 um length, so the stage's routing is the
+# one checked at that length whatever starve_p_l is.
+proc slot {device length} {
+    set geometry [lindex $device 1]
+    dict set geometry ring_x [expr {[dict get $geometry ring_x] + max(0, $::starve_slot_l - $length) / 2}]
+    return [lreplace $device 1 1 $geometry]
+}
+set starve_slot_l 1.0
+
+lassign [columns 0.55 [list [slot $mp_starve $starve_p_l] $mp_stage $mp_reset $mp_buffer $mp_stage \
+    [slot $mp_starve $starve_p_l]]] xa xb xc xd xe xf
 
 # PMOS band, rings' top edges aligned
 set p_bottom [expr {[lindex $vbp_strip 1] + 0.4}]

@@ -6,13 +6,13 @@ S {}
 E {}
 T {delay_line.sch  Starved-inverter strobe line and switch drivers} 0 -560 0 0 0.4 0.4 {}
 T {local bias, on only while armed} 340 -500 0 0 0.3 0.3 {}
-T {2x VBP, feeds the local n diode} 460 -350 0 0 0.2 0.2 {}
+T {4x VBP, 40 uA into the local n diode} 460 -350 0 0 0.2 0.2 {}
 T {arm switch} 460 -250 0 0 0.2 0.2 {}
-T {local n diode, matches MN1/MN3} 460 10 0 0 0.2 0.2 {}
+T {local n diode at the starvers' length, 1:2.5 to MN1/MN3} 460 10 0 0 0.2 0.2 {}
 T {parks VBN_L at AVSS} 760 10 0 0 0.2 0.2 {}
 T {2x VBN, feeds the local p diode} 1060 10 0 0 0.2 0.2 {}
 T {arm switch} 1060 -110 0 0 0.2 0.2 {}
-T {local p diode, matches MP1/MP3} 1060 -350 0 0 0.2 0.2 {}
+T {local p diode at the starvers' length, 1:4.9 to MP1/MP3} 1060 -350 0 0 0.2 0.2 {}
 T {parks VBP_L at AVDD} 1360 -350 0 0 0.2 0.2 {}
 T {enable: ARM and bias current present} 1640 -500 0 0 0.3 0.3 {}
 T {1x VBP, 10 uA} 1760 -350 0 0 0.2 0.2 {}
@@ -24,12 +24,12 @@ T {drives 22 reset gates} 2360 -250 0 0 0.2 0.2 {}
 T {drives 22 reset gates} 2360 -110 0 0 0.2 0.2 {}
 T {22 taps, bit j of each bus is tap j-3; TAP[3] to TAP[18] are taps 0 to 15} 340 330 0 0 0.3 0.3 {}
 T {first starved inverter, output A} 340 370 0 0 0.2 0.2 {}
-T {starver, sets the rise time; sized with the switch load for 500 ps} 460 490 0 0 0.2 0.2 {}
+T {starver, sets the rise time; L=0.5 for about 100 uA, the extracted tap load needs it} 460 490 0 0 0.2 0.2 {}
 T {switch, L=0.25 so the thresholds that set each interval match} 460 590 0 0 0.2 0.2 {}
 T {switch, L=0.25 so the thresholds that set each interval match} 460 690 0 0 0.2 0.2 {}
 T {starver, sets the fall time} 460 790 0 0 0.2 0.2 {}
 T {reset high while disabled} 960 550 0 0 0.2 0.2 {}
-T {starver, sets the rise time; sized with the switch load for 500 ps} 1260 490 0 0 0.2 0.2 {}
+T {starver, sets the rise time; L=0.5 for about 100 uA, the extracted tap load needs it} 1260 490 0 0 0.2 0.2 {}
 T {switch, L=0.25 so the thresholds that set each interval match} 1260 590 0 0 0.2 0.2 {}
 T {switch, L=0.25 so the thresholds that set each interval match} 1260 690 0 0 0.2 0.2 {}
 T {starver, sets the fall time} 1260 790 0 0 0.2 0.2 {}
@@ -334,7 +334,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MB4 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MB5 L=1 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MB5 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -342,7 +342,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MB6 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -340 0 0 {name=MB7 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -340 0 0 {name=MB7 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -125,14 +125,14 @@ The delay line is drawn by layout/delay_line.tcl in one row at the array's
 15 um pitch, to sit below the array with each strobe driver under its own
 cell. Its 22 taps are one drawn cell, the 16 strobe gates another and the three
 dummy gates a third, with the local bias and enable section at the leading end;
-13,793 um2 in all as first drawn. Each tap and strobe line is shielded by
+14,139 um2 in all. Each tap and strobe line is shielded by
 supply lines between the columns (at most 7.4 aF between two columns' lines
 in the extraction). Its configuration, signoff/delay_line.toml, runs DRC, LVS,
 the planted fault faults/open_stub_on_arm.patch (caught by LVS) and the
 strobe_window row on the extracted line loaded by the schematic array. The
 drawn wiring slowed the line 2.6 times at first. Re-centred (local mirror at
-twice its ratio, starvers at L = 0.5), the window is 7.69 ns at tt and 6.45 ns
-at ff_hot, but 10.51 ns at ss_cold against 9.6, and that row is listed in
+twice its ratio, starvers at L = 0.5), the window is 7.81 ns at tt and 6.59 ns
+at ff_hot, but 10.59 ns at ss_cold against 9.6, and that row is listed in
 signoff/pending (strobe runs of signoff/delay_line.toml, extracted). The
 capture, mismatch, droop and strobe benches of the macro simulate both drawn
 blocks as extracted.

@@ -85,7 +85,7 @@ The figures below were taken from the layout at the head of this branch.
 |----------------------------------------|--------------------------------------------|
 | DRC (KLayout deck and Magic full rules) | no error                                   |
 | LVS                                    | 478 devices and 43 ports match             |
-| Area (delay_line.area_um2)             | 13793 um2                                  |
+| Area (delay_line.area_um2)             | 13793 um2 as first drawn, 14139 um2 re-centred |
 | Wiring capacitance (delay_line.wiring_fF) | 2215 fF                                 |
 | Planted fault `open_stub_on_arm`       | caught by LVS                              |
 
@@ -140,14 +140,14 @@ the schematic array.
 |---------|-----------------------------------------------------------------|-------------|---------|----------|---------|
 | 1       | as first drawn (starvers 9.8/1 and 2.5/1, MB1 16/1, MB5 4/1)    | 973 ps      | 15.6 ns |          |         |
 | 2       | local mirror at twice its ratio (MB1 32/1, MB5 8/1)             | 647 ps      | 10.35 ns |         |         |
-| 3       | also starvers at L = 0.5, local diodes MB3 1/0.5 and MB7 4/0.5  | 481 ps      | 7.69 ns | 10.51 ns | 6.45 ns |
+| 3       | also starvers at L = 0.5, local diodes MB3 1/0.5 and MB7 2/0.5, MB5 4/1 | 488 ps      | 7.81 ns | 10.59 ns | 6.59 ns |
 
 Doubling the current shortened a tap only from 973 to 647 ps, so about 320 ps
 of each tap at tt does not scale with the starving current. That part is the
 time a starved ramp takes to reach the next switch's threshold, and it grows
-with the threshold at ss_cold. Attempt 3 gives a ratio of 1.63 between ss_cold
+with the threshold at ss_cold. Attempt 3 gives a ratio of 1.61 between ss_cold
 and ff_hot, against 1.5 between the limits, so no common scale of the current
-meets both corners, and strobe_window stays missed at ss_cold (10.51 ns against
+meets both corners, and strobe_window stays missed at ss_cold (10.59 ns against
 9.6). The schematic without wire loads gives 6.03, 7.60 and 5.41 ns at the
 three corners (ratio 1.40), so the drawn wiring widens the spread as well as
 slowing the line. A fix needs a tap whose delay depends less on the switch
@@ -158,11 +158,17 @@ dependence. None is built, and the row is listed in signoff/pending.
 
 The strobe testbench dropped OPEN at 16 ns, which on the first drawn line
 closed strobes 12 to 15 before their taps. OPEN now falls at 20 ns, FIRE at
-22 ns and ARM at 41 ns, so the last dummy (14.8 ns after FIRE at ss_cold in
+22 ns and ARM at 41 ns, so the last dummy (15.0 ns after FIRE at ss_cold in
 attempt 3) closes on its own tap.
 
 ## 4. Failures found while drawing
 
+- With the starvers at L = 0.5 the stage's device columns moved closer, and
+  Magic and KLayout found metal 2 and metal 3 spacing errors in every stage
+  (met2.2, met3.2). The starvers now keep the slot of a 1 um length. A local
+  p mirror MB5 of 8/1 gave a metal 2 spacing error at the bias section's
+  leading end, so the p path takes its doubled ratio from a narrower diode
+  (MB7 2/0.5, MB5 4/1), which sets the same VBP_L.
 - The first GDS held the generator's scratch cell as its top. The bias devices
   were generated after the row was loaded, and the generator leaves the scratch
   cell loaded. The device maker now reloads the cell being drawn.
