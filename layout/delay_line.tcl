@@ -10,9 +10,9 @@ set starve_p_w    9.8
 set starve_p_l    0.5
 set starve_n_w    2.5
 set starve_n_l    0.5
-set stage_p_w     1.4
-set stage_n_w     0.7
-set stage_l       0.25
+set stage_p_w     3.4
+set stage_n_w     1.5
+set stage_l       0.15
 set reset_w       0.42
 set buffer_p_w    0.84
 set buffer_n_w    0.42
@@ -28,11 +28,11 @@ set driver_nf     2
 # bias and enable
 set mb1_w         32.0
 set mb2_w         1.0
-set mb3_w         1.0
+set mb3_w         1.25
 set mb4_w         0.42
 set mb5_w         4.0
 set mb6_w         1.0
-set mb7_w         2.0
+set mb7_w         2.5
 set mb8_w         0.42
 set mirror_l      1.0
 set diode_l       0.5
@@ -231,17 +231,16 @@ proc columns {start devices} {
 # ------------------------------------------------------------------------------
 load delay_stage
 
-# The starvers keep the slot of a 1 um length, so the stage's routing is the
-# one checked at that length whatever starve_p_l is.
-proc slot {device length} {
+# The starvers keep the slot of a 1 um length and the switches that of 0.25 um,
+# so the stage's routing is the one checked at those lengths.
+proc slot {device length {keep 1.0}} {
     set geometry [lindex $device 1]
-    dict set geometry ring_x [expr {[dict get $geometry ring_x] + max(0, $::starve_slot_l - $length) / 2}]
+    dict set geometry ring_x [expr {[dict get $geometry ring_x] + max(0, $keep - $length) / 2}]
     return [lreplace $device 1 1 $geometry]
 }
-set starve_slot_l 1.0
 
-lassign [columns 0.55 [list [slot $mp_starve $starve_p_l] $mp_stage $mp_reset $mp_buffer $mp_stage \
-    [slot $mp_starve $starve_p_l]]] xa xb xc xd xe xf
+lassign [columns 0.55 [list [slot $mp_starve $starve_p_l] [slot $mp_stage $stage_l 0.25] $mp_reset \
+    $mp_buffer [slot $mp_stage $stage_l 0.25] [slot $mp_starve $starve_p_l]]] xa xb xc xd xe xf
 
 # PMOS band, rings' top edges aligned
 set p_bottom [expr {[lindex $vbp_strip 1] + 0.4}]
@@ -260,9 +259,16 @@ set tn_x   [gap $mp5 $mp6]
 set tap_x  [gap $mp6 $mp4]
 set supply_x [list [gap $mp1 $mp2] [gap $mp4 $mp3]]
 
-set a_p_y    [expr {$p_top - 3.0}]
-set en_y     [expr {$p_top - 3.7}]
-set chain_y  [expr {$p_top - 4.5}]
+# The A, EN and TAP chain lines run below the switches' gate contacts, which
+# sit at the foot of each switch, so they follow the switch width.
+proc pad_drop {device} {
+    set g [lindex $device 1]
+    return [expr {[dict get $g ring_y] - [dict get $g pad_lo]}]
+}
+set p_pad    [expr {$p_top - [pad_drop $mp_stage]}]
+set a_p_y    [expr {$p_pad - 0.605}]
+set en_y     [expr {$p_pad - 1.305}]
+set chain_y  [expr {$p_pad - 2.105}]
 set high_y   [expr {$p_top - 0.77}]
 set mid_y    [expr {$p_top - 1.3}]
 
@@ -309,7 +315,11 @@ foreach x $supply_x { stack $x [expr {$p_top - 0.085}] via3 }
 
 # NMOS band
 set vbn_strip [list [expr {$p_top + 0.7}] [expr {$p_top + 1.7}]]
-set n_top [expr {$p_top + 2.0 + 2 * [dict get [lindex $mn_starve 1] ring_y]}]
+# The band grows by as much as the switches' gate contacts drop below those of
+# a 0.7 um switch, so the lines under them keep their place above VBN_L.
+set n_extra [expr {max(0.0, [pad_drop $mn_stage] - 1.65)}]
+set n_top [expr {$p_top + 2.0 + 2 * [dict get [lindex $mn_starve 1] ring_y] + $n_extra}]
+set n_pad [expr {$n_top - [pad_drop $mn_stage]}]
 set mn1 [put $mn_starve $xa $n_top]
 set mn2 [put $mn_stage  $xb $n_top]
 set mn6 [put $mn_buffer $xc $n_top]
@@ -317,8 +327,8 @@ set mn5 [put $mn_reset  $xd $n_top]
 set mn4 [put $mn_stage  $xe $n_top]
 set mn3 [put $mn_starve $xf $n_top]
 
-set a_n_y   [expr {$n_top - 2.6}]
-set en_b_y  [expr {$n_top - 3.3}]
+set a_n_y   [expr {$n_pad - 0.95}]
+set en_b_y  [expr {$n_pad - 1.65}]
 set n_high  [expr {$n_top - 0.77}]
 set n_mid   [expr {$n_top - 0.95}]
 

@@ -8,11 +8,11 @@ T {delay_line.sch  Starved-inverter strobe line and switch drivers} 0 -560 0 0 0
 T {local bias, on only while armed} 340 -500 0 0 0.3 0.3 {}
 T {4x VBP, 40 uA into the local n diode} 460 -350 0 0 0.2 0.2 {}
 T {arm switch} 460 -250 0 0 0.2 0.2 {}
-T {local n diode at the starvers' length, 1:2.5 to MN1/MN3} 460 10 0 0 0.2 0.2 {}
+T {local n diode at the starvers' length, 1:2 to MN1/MN3, 80 uA a starver} 460 10 0 0 0.2 0.2 {}
 T {parks VBN_L at AVSS} 760 10 0 0 0.2 0.2 {}
 T {2x VBN, feeds the local p diode} 1060 10 0 0 0.2 0.2 {}
 T {arm switch} 1060 -110 0 0 0.2 0.2 {}
-T {local p diode at the starvers' length, 1:4.9 to MP1/MP3} 1060 -350 0 0 0.2 0.2 {}
+T {local p diode at the starvers' length, 1:3.9 to MP1/MP3, 78 uA a starver} 1060 -350 0 0 0.2 0.2 {}
 T {parks VBP_L at AVDD} 1360 -350 0 0 0.2 0.2 {}
 T {enable: ARM and bias current present} 1640 -500 0 0 0.3 0.3 {}
 T {1x VBP, 10 uA} 1760 -350 0 0 0.2 0.2 {}
@@ -24,14 +24,14 @@ T {drives 22 reset gates} 2360 -250 0 0 0.2 0.2 {}
 T {drives 22 reset gates} 2360 -110 0 0 0.2 0.2 {}
 T {22 taps, bit j of each bus is tap j-3; TAP[3] to TAP[18] are taps 0 to 15} 340 330 0 0 0.3 0.3 {}
 T {first starved inverter, output A} 340 370 0 0 0.2 0.2 {}
-T {starver, sets the rise time; L=0.5 for about 100 uA, the extracted tap load needs it} 460 490 0 0 0.2 0.2 {}
-T {switch, L=0.25 so the thresholds that set each interval match} 460 590 0 0 0.2 0.2 {}
-T {switch, L=0.25 so the thresholds that set each interval match} 460 690 0 0 0.2 0.2 {}
+T {starver, sets the rise time; L=0.5, about 80 uA for the extracted tap load} 460 490 0 0 0.2 0.2 {}
+T {switch, 2.4x the minimum W/L, so the starver and not the switch's threshold sets the ramp at ss_cold; L=0.15 keeps its gate load small} 460 590 0 0 0.2 0.2 {}
+T {switch, 2.4x the minimum W/L, so the starver and not the switch's threshold sets the ramp at ss_cold; L=0.15 keeps its gate load small} 460 690 0 0 0.2 0.2 {}
 T {starver, sets the fall time} 460 790 0 0 0.2 0.2 {}
 T {reset high while disabled} 960 550 0 0 0.2 0.2 {}
-T {starver, sets the rise time; L=0.5 for about 100 uA, the extracted tap load needs it} 1260 490 0 0 0.2 0.2 {}
-T {switch, L=0.25 so the thresholds that set each interval match} 1260 590 0 0 0.2 0.2 {}
-T {switch, L=0.25 so the thresholds that set each interval match} 1260 690 0 0 0.2 0.2 {}
+T {starver, sets the rise time; L=0.5, about 80 uA for the extracted tap load} 1260 490 0 0 0.2 0.2 {}
+T {switch, 2.4x the minimum W/L, so the starver and not the switch's threshold sets the ramp at ss_cold; L=0.15 keeps its gate load small} 1260 590 0 0 0.2 0.2 {}
+T {switch, 2.4x the minimum W/L, so the starver and not the switch's threshold sets the ramp at ss_cold; L=0.15 keeps its gate load small} 1260 690 0 0 0.2 0.2 {}
 T {starver, sets the fall time} 1260 790 0 0 0.2 0.2 {}
 T {reset low while disabled} 1660 750 0 0 0.2 0.2 {}
 T {load of a next stage on tap 18} 2360 590 0 0 0.2 0.2 {}
@@ -326,7 +326,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 -240 0 0 {name=MB2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB3 L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB3 L=0.5 W=1.25 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -342,7 +342,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MB6 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -340 0 0 {name=MB7 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -340 0 0 {name=MB7 L=0.5 W=2.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -386,11 +386,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=MP1[21:0] L=0.5 W=9.8 nf=1 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP2[21:0] L=0.25 W=1.4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP2[21:0] L=0.15 W=3.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=MN2[21:0] L=0.25 W=0.7 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=MN2[21:0] L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -406,11 +406,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=MP3[21:0] L=0.5 W=9.8 nf=1 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MP4[21:0] L=0.25 W=1.4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MP4[21:0] L=0.15 W=3.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=MN4[21:0] L=0.25 W=0.7 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=MN4[21:0] L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -422,11 +422,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 1600 740 0 0 {name=MN5[21:0] L=0.15 W=0.42 nf=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 600 0 0 {name=MP13 L=0.25 W=1.4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2300 600 0 0 {name=MP13 L=0.15 W=3.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 700 0 0 {name=MN13 L=0.25 W=0.7 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2300 700 0 0 {name=MN13 L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
