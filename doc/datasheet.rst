@@ -231,7 +231,8 @@ The tables of this section are the records that ``make records`` copies from
 that run into doc/records, and the plots are drawn from the same records by
 ``make datasheet``, which also builds this document.
 
-The strobe and OTA rows are figures of the schematics, and the sequencer rows
+The strobe row is a figure of the extracted delay line and array, the OTA
+row of the schematics, and the sequencer rows
 come from its Icarus bench and its OpenROAD flow. The model
 agreement row compares the real-number model with the transistors of the
 capture bench. The mismatch rows give the worst of the fixed-seed samples at
@@ -520,10 +521,16 @@ planted layout fault and the strobe_window row on the extracted line loaded by
 the array. The capture, mismatch, droop and strobe benches of the macro
 simulate both drawn blocks as extracted.
 
-On the extracted line the window is 7.81 ns at tt, 10.59 ns at ss_cold and
-6.59 ns at ff_hot (strobe runs of signoff/delay_line.toml), so strobe_window is
-missed at ss_cold. The interval scatter under mismatch (``make intervals``) has
-not been recorded.
+The switches of each tap are made stronger than its starvers (L = 0.15 µm,
+3.4 µm pfet and 1.5 µm nfet), so the starvers set each ramp and the spread
+over process, supply and temperature stays small. On the extracted line the
+window is 7.21 ns at tt, 8.53 ns at ss_cold and 7.51 ns at ff_hot (strobe runs
+of signoff/delay_line.toml, SIGNOFF PASS), and 7.03 to 8.53 ns over the
+crossings (``make crossings``, extracted line). The layout covers 14,139 µm²
+(delay_line.area_um2). Under mismatch the rms scatter of the 15 hold intervals
+is 17 to 54 ps at tt and 24 to 73 ps at ss_cold over 16 fixed-seed samples on
+the extracted line, against 10 to 22 ps and 13 to 31 ps on its schematic
+(``make intervals``, in its hold-interval record).
 
 .. figure:: delay_line.png
    :width: 700
@@ -536,11 +543,8 @@ not been recorded.
 The macro is not signed off while any row stands on the pending list of the
 sign-off configuration. The open items are the following.
 
-- The strobe window on the extracted delay line is 10.59 ns at ss_cold,
-  above the 9.6 ns limit. The drawn wiring on each tap makes the tap delay
-  follow the switch threshold, and the spread from ss_cold to ff_hot (1.61)
-  is wider than the limits allow (1.5). Three attempts are recorded in the
-  design notes.
+- The hold-interval scatter under mismatch on the extracted delay line is 17
+  to 54 ps rms at tt, twice the schematic's. It gates nothing.
 - Channel 0's gain without mismatch lies 0.25 % from the others at ff_hot,
   against 0.2 % in the design review. The leading dummy is not built.
 - VREF moves by 62 to 86 mV over cycles 0 to 3 and recovers before the first

@@ -127,15 +127,17 @@ cell. Its 22 taps are one drawn cell, the 16 strobe gates another and the three
 dummy gates a third, with the local bias and enable section at the leading end;
 14,139 um2 in all. Each tap and strobe line is shielded by
 supply lines between the columns (at most 7.4 aF between two columns' lines
-in the extraction). Its configuration, signoff/delay_line.toml, runs DRC, LVS,
+in the extraction as first drawn). Its configuration, signoff/delay_line.toml, runs DRC, LVS,
 the planted fault faults/open_stub_on_arm.patch (caught by LVS) and the
 strobe_window row on the extracted line loaded by the schematic array. The
-drawn wiring slowed the line 2.6 times at first. Re-centred (local mirror at
-twice its ratio, starvers at L = 0.5), the window is 7.81 ns at tt and 6.59 ns
-at ff_hot, but 10.59 ns at ss_cold against 9.6, and that row is listed in
-signoff/pending (strobe runs of signoff/delay_line.toml, extracted). The
+drawn wiring slowed the line 2.6 times at first and widened its spread over
+the corners; with switches made stronger than the starvers (L = 0.15 um, 3.4
+and 1.5 um wide) the window on the extracted line is 7.21 ns at tt, 8.53 ns
+at ss_cold and 7.51 ns at ff_hot (strobe runs of signoff/delay_line.toml,
+SIGNOFF PASS), and 7.03 to 8.53 ns over the crossings (`make crossings`). The
 capture, mismatch, droop and strobe benches of the macro simulate both drawn
-blocks as extracted.
+blocks as extracted. Under mismatch the hold intervals scatter by 17 to 54 ps
+rms at tt over 16 fixed-seed samples on the extracted line (`make intervals`).
 
 ![Delay line layout](doc/delay_line.png)
 

@@ -3,7 +3,7 @@
 ## 1. Design
 
 The delay line is drawn by `layout/delay_line.tcl` as one row at the array's
-15 um pitch, 410.1 um long and 33.6 um high. Column t (x = 15t to 15t + 15)
+15 um pitch, 410.1 um long and 34.4 um high. Column t (x = 15t to 15t + 15)
 holds tap t, for t = -3 to 18, so bus bit j of TAP, A and TN sits in column
 j - 3. Every tap is one Magic cell, `delay_stage`, placed 22 times in the same
 orientation. Strobe gate k sits above its own tap's buffer in column k: gates 0
@@ -23,17 +23,17 @@ the script's coordinates.
 |----------------|-------------------------------------------------------------|
 | -2.0 to -0.35  | RESAMPLE_B[0] and [15] lines to the dummy gates (metal 2)   |
 | 0.2 to 1.2     | VBP_L strip (metal 2)                                       |
-| 1.2 to 7.8     | AVDD strap (metal 5)                                        |
+| 1.2 to 5.8     | AVDD strap (metal 5)                                        |
 | 1.6 to 12.9    | Stage PMOS: MP1, MP2, MP5, MP6, MP4, MP3                    |
-| 8.4, 9.2       | TAP chain to the next column, EN (metal 2)                  |
+| 6.4, 7.2, 7.9  | TAP chain to the next column, EN, A (metal 2)               |
 | 13.6 to 14.6   | VBN_L strip (metal 2)                                       |
-| 14.9 to 18.8   | Stage NMOS: MN1, MN2, MN6, MN5, MN4, MN3                    |
-| 19.9, 20.7     | OPEN, ARM (metal 2)                                         |
-| 21.3 to 26.1   | Gate NMOS: MN12, MN11, MN8, MN9, MN10 (MN14)                |
-| 27.3 to 30.7   | Gate PMOS: MP12, MP11, MP8, MP9, MP10 (MP14)                |
-| 31.3 to 31.6   | S[k] and SD[d] pins (metal 1)                               |
+| 15.7 to 19.6   | Stage NMOS: MN1, MN2, MN6, MN5, MN4, MN3                    |
+| 20.7, 21.5     | OPEN, ARM (metal 2)                                         |
+| 22.1 to 26.9   | Gate NMOS: MN12, MN11, MN8, MN9, MN10 (MN14)                |
+| 28.1 to 31.5   | Gate PMOS: MP12, MP11, MP8, MP9, MP10 (MP14)                |
+| 32.1 to 32.4   | S[k] and SD[d] pins (metal 1)                               |
 
-The array abuts the top edge. Its origin is placed at (-15, 31.63) in the delay
+The array abuts the top edge. Its origin is placed at (-15, 32.43) in the delay
 line's coordinates, so that the array's cell k spans x = 15k to 15k + 15, and
 its switch gate stub (2.76 um into the cell, metal 1 from its bottom edge) lands
 on S[k] or SD[d] at x = 15k + 2.76. The AVSS shields of both blocks meet at the
@@ -85,29 +85,31 @@ The figures below were taken from the layout at the head of this branch.
 |----------------------------------------|--------------------------------------------|
 | DRC (KLayout deck and Magic full rules) | no error                                   |
 | LVS                                    | 478 devices and 43 ports match             |
-| Area (delay_line.area_um2)             | 13793 um2 as first drawn, 14139 um2 re-centred |
-| Wiring capacitance (delay_line.wiring_fF) | 2215 fF                                 |
+| Area (delay_line.area_um2)             | 13793 um2 as first drawn, 14139 um2 as drawn now |
+| Wiring capacitance (delay_line.wiring_fF) | 2215 fF as first drawn, 2289 fF now     |
 | Planted fault `open_stub_on_arm`       | caught by LVS                              |
 
 The extracted wiring capacitance of the nets named in the schematic is given in
-the following table (tap 0, strobe 0).
+the following table (tap 0, strobe 0), as first drawn and as drawn now (the
+switches of section 3.2 lengthen the A and TAP trunks).
 
-| Net     | Wiring capacitance (fF) |
-|---------|-------------------------|
-| TAP[3]  | 8.70                    |
-| A[3]    | 5.71                    |
-| TN[3]   | 5.13                    |
-| X[0]    | 6.68                    |
-| S[0]    | 4.40                    |
-| VBN_L   | 141                     |
-| VBP_L   | 155                     |
+| Net     | As first drawn (fF) | Now (fF) |
+|---------|---------------------|----------|
+| TAP[3]  | 8.70                | 11.33    |
+| A[3]    | 5.71                | 8.07     |
+| TN[3]   | 5.13                | 5.31     |
+| X[0]    | 6.68                | 6.68     |
+| S[0]    | 4.40                | 4.40     |
+| VBN_L   | 141                 | 130      |
+| VBP_L   | 155                 | 130      |
 
-The largest coupling between the TN, X and S nets of two different columns is
-7.4 aF, between SD[1] and SD[2] (and SD[0] and SD[1]). Between active columns
+As first drawn, the largest coupling between the TN, X and S nets of two
+different columns was 7.4 aF (not measured again on the present layout), between SD[1] and SD[2] (and SD[0] and SD[1]). Between active columns
 it is 2.8 aF, from S[k+1] to X[k]. With a hold edge of 57 ps, such a coupling
 moves a neighbouring edge by about 0.1 ps.
 
-The strobe testbench on the extracted line at tt printed the figures below.
+As first drawn, the strobe testbench on the extracted line at tt printed the
+figures below.
 
 | Figure            | Value   | Unit |
 |-------------------|---------|------|
@@ -150,16 +152,104 @@ and ff_hot, against 1.5 between the limits, so no common scale of the current
 meets both corners, and strobe_window stays missed at ss_cold (10.59 ns against
 9.6). The schematic without wire loads gives 6.03, 7.60 and 5.41 ns at the
 three corners (ratio 1.40), so the drawn wiring widens the spread as well as
-slowing the line. A fix needs a tap whose delay depends less on the switch
-threshold, for example starvers that dominate the tap delay at every corner
-with less wiring on A and TAP; the earlier schematic attempts with
-threshold-referenced currents are in the note on the delay line's supply
-dependence. None is built, and the row is listed in signoff/pending.
+slowing the line. The fix is in section 3.2.
 
 The strobe testbench dropped OPEN at 16 ns, which on the first drawn line
 closed strobes 12 to 15 before their taps. OPEN now falls at 20 ns, FIRE at
 22 ns and ARM at 41 ns, so the last dummy (15.0 ns after FIRE at ss_cold in
 attempt 3) closes on its own tap.
+
+## 3.2 Switches that let the starvers set the ramp
+
+Attempts 1 to 3 changed only the starving current. The following block runs
+changed only the switches, to find out which device sets the spread. Each is
+the strobe bench of signoff/delay_line.toml run by ngspice on a copy of the
+extracted netlist of attempt 3 in which only the W of the switches (MP2, MP4,
+MP13 and MN2, MN4, MN13, all at L = 0.25) was edited. The wiring and the
+junction areas are those of attempt 3.
+
+| Switch W, pfet / nfet (um) | ss_cold  | ff_hot  | ss_cold / ff_hot |
+|----------------------------|----------|---------|------------------|
+| 1.4 / 0.7 (attempt 3)      | 10.59 ns | 6.59 ns | 1.61             |
+| 4.2 / 0.7                  | 10.35 ns | 8.18 ns | 1.27             |
+| 1.4 / 2.1                  | 11.38 ns | 7.58 ns | 1.50             |
+| 4.2 / 2.1                  | 10.66 ns | 8.87 ns | 1.20             |
+
+A wider pfet switch shortens the line at ss_cold and lengthens it at ff_hot.
+With a switch much stronger than its starver, the inverter trips near the
+point where the opposite switch stops conducting, so the ramp runs from one
+rail to about one threshold from the other. That swing is smallest at ss_cold
+(1.62 V) and largest at ff_hot (1.98 V), which is the opposite of a ramp to a
+threshold, so the switch width sets the mix of the two and with it the
+spread. The same runs with the local diodes narrowed to raise the starving
+current showed that more current moves the mix back towards the threshold
+(4.2 / 2.1 with 1.25 times the current: 9.58 and 7.65 ns, ratio 1.25; with
+1.67 times: 8.61 and 6.45 ns, ratio 1.34).
+
+Wide switches at L = 0.25 were then drawn. The drawn junctions and longer
+trunks slowed the line more than the edited netlists had shown, and the
+current that brought ss_cold under 9.6 ns widened the spread again, as the
+following table shows (`signoff sim signoff/delay_line.toml strobe`; each
+layout was drawn in a copy of the project and matched by LVS in `signoff
+extract`, and DRC was run on 4a and 5 only).
+
+| Attempt | Switches (W/L, um)      | Local diodes MB3, MB7 | tt      | ss_cold  | ff_hot  |
+|---------|-------------------------|-----------------------|---------|----------|---------|
+| 4a      | 5.6/0.25 and 2.5/0.25   | 0.55/0.5, 1.1/0.5     | 8.30 ns | 10.34 ns | 7.95 ns |
+| 4b      | 4.2/0.25 and 2.5/0.25   | 0.55/0.5, 1.1/0.5     | 7.67 ns | 9.79 ns  | 7.15 ns |
+| 4c      | 5.6/0.25 and 1.8/0.25   | 0.55/0.5, 1.1/0.5     | 7.99 ns | 10.03 ns | 7.58 ns |
+| 5a      | 3.4/0.15 and 1.5/0.15   | 1/0.5, 2/0.5          | 6.12 ns | 7.34 ns  | 6.16 ns |
+| 5b      | 3.4/0.15 and 1.5/0.15   | 1.3/0.5, 2.6/0.5      | 7.44 ns | 8.77 ns  | 7.79 ns |
+| 5       | 3.4/0.15 and 1.5/0.15   | 1.25/0.5, 2.5/0.5     | 7.21 ns | 8.53 ns  | 7.51 ns |
+
+At L = 0.15 the switches keep the drive of the wide L = 0.25 switches with
+about a third of their gate area, so the taps carry less load and need less
+current, and the largest window over the smallest falls to 1.18 to 1.20. Attempt 5 is the drawn line: a
+strobe_window of 7.21, 8.53 and 7.51 ns at tt, ss_cold and ff_hot, inside
+the limits at every corner and inside the 8 ns ± 12 % design target as well.
+`signoff run signoff/delay_line.toml` gives SIGNOFF PASS (DRC, LVS, pex, the
+strobe_window row and the planted fault). The starvers now carry about
+80 uA (MN1 and MN3 at 1:2 from a 40 uA diode, MP1 and MP3 at 1:3.9 from a
+20 uA diode). The switches' gate area (0.51 and 0.23 um2) is larger than that
+of attempt 3 (0.35 and 0.18 um2); the interval scatter is given in the note's
+section 3.3. The strobe runs of the SIGNOFF PASS run of
+signoff/delay_line.toml printed the following figures.
+
+| Figure            | tt     | ss_cold | ff_hot | Unit |
+|-------------------|--------|---------|--------|------|
+| window_ns         | 7.214  | 8.527   | 7.507  | ns   |
+| interval_ps       | 450.9  | 533.0   | 469.2  | ps   |
+| interval_dev_ps   | 5.1    | 4.7     | 7.8    | ps   |
+| t_first_ns        | 2.10   | 2.55    | 2.08   | ns   |
+| hold_fall_ps      | 43.0   | 53.7    | 42.0   | ps   |
+| sd_hold_2_ns      | 10.23  | 12.16   | 10.54  | ns   |
+| idd_armed_ua      | 59.7   | 56.1    | 70.3   | uA   |
+| idd_idle_ua       | 0.03   | 0.0004  | 5.3    | uA   |
+
+`make crossings`, with this line extracted, gives windows of 7.03 to 8.53 ns
+over ss_cold and the five crossings (the crossing record). The 8 ns ± 12 % design
+target (7.04 to 8.96 ns) is met everywhere but at ff_rc_high, where the window
+is 7.025 ns, 0.2 % under it.
+
+## 3.3 Hold intervals under mismatch
+
+`make intervals` ran the strobe bench over 16 fixed-seed mismatch samples at
+tt and ss_cold, on the extracted line and on its schematic (its hold-interval record).
+The figure is the rms of the 15 intervals between the 16 hold edges about
+their mean.
+
+| Line      | tt, least to greatest | tt, mean | ss_cold, least to greatest | ss_cold, mean |
+|-----------|-----------------------|----------|----------------------------|---------------|
+| extracted | 17.1 to 54.3 ps       | 34.7 ps  | 24.3 to 72.7 ps            | 46.1 ps       |
+| schematic | 9.9 to 21.7 ps        | 16.2 ps  | 13.3 to 30.8 ps            | 22.0 ps       |
+
+On the extracted line the scatter is about 7.7 % of the mean interval at tt
+(34.7 ps of 451 ps), and twice the schematic's. The schematic has no wire load,
+so its intervals are shorter and its ramps steeper; the share of each device's
+mismatch was not separated by simulation. Since every cell opens with OPEN,
+the scatter moves only the instant at which each cell holds, which the
+reconstruction takes per cell, and no longer a cell's held gain (design review
+R22).
 
 ## 4. Failures found while drawing
 
@@ -183,12 +273,22 @@ attempt 3) closes on its own tap.
   enclosure errors). The straps now stop at the last tap. A metal 5 strap over
   the stage added about 0.8 fF to TAP and was moved under the stage.
 
+- The first drawing of the wide switches (5.6 and 2.8 um) left the A, EN and
+  TAP chain lines at fixed heights, which now crossed the switches' bodies:
+  LVS found FIRE shorted to AVDD, and Magic 4222 metal 1 spacing errors. The
+  lines now sit a fixed distance below the switches' gate contacts, the NMOS
+  band grows by as much as its switch's contact drops (0.8 um at 1.5 um), and
+  the nfet switch is kept no wider than its starver (2.5 um), which sets the
+  band.
+
 ## 5. Open items
 
-- The interval is set mostly by wiring. A tap with the PMOS and NMOS gate
-  contacts facing each other across one channel would shorten A and TAP.
-- The strobe testbench closes OPEN at 16 ns, before strobes 12 to 15 of a line
-  this slow.
+- The interval scatter under mismatch is 17 to 54 ps rms at tt on the
+  extracted line (section 3.3). Starvers and switches of larger area would
+  lower it, at the cost of more load on A and TAP.
+- A tap with the PMOS and NMOS gate contacts facing each other across one
+  channel would shorten A and TAP, which now carry 8 and 11 fF of wiring.
+- The window at ff_rc_high is 0.2 % under the 12 % design target.
 
 ## 6. Commands
 

@@ -45,3 +45,9 @@ array), so the row is met at every corner with about 4 % of margin, and every
 crossing lies between 7.01 and 7.76 ns. The 12 % design goal is still missed
 at ss_cold and ff_hot. The figures and the earlier attempts are in the note
 "Delay line dependence on supply, temperature and process", section 3.
+
+On the extracted line the window was 10.59 ns at ss_cold after re-centring,
+until the switches were made stronger than their starvers (L = 0.15, 3.4 and
+1.5 um). The extracted line now gives 7.21, 8.53 and 7.51 ns at tt, ss_cold
+and ff_hot (strobe runs of signoff/delay_line.toml); the runs are in the
+note "Delay line layout", section 3.2.
