@@ -573,6 +573,10 @@ following table.
        droop deck
      - yes
      - R9, R20, F10
+   * - signoff run of signoff/delay_line.toml: DRC, LVS, extraction, the
+       strobe deck on the extracted line and the layout fault
+     - yes
+     - R35
    * - make test: reconstruction, model and record tests
      - yes
      - R12 (ring_amplitude), R14 (reset level in the filter)
@@ -664,12 +668,16 @@ passed in ``make corners`` or ``make crossings``, which CI does not run.
      - closed
      - CI wall times are recorded in the README with the runs named.
    * - R35
-     - closed once the faults check passes
+     - closed
      - The starving-current fault is planted in the bias block, which stays
-       schematic; its strobe run at tt moved the window from 6.03 to 9.82 ns
-       on the schematic delay line without wire loads (signoff sim of the
-       strobe bench).
+       schematic. In the faults check of the signoff run of
+       signoff/bucket_scope.toml, with the delay line extracted, it moved the
+       window to 13.32 to 15.83 ns over tt, ss_cold and ff_hot (7.21 to
+       8.53 ns without it), so strobe_window fails and the fault is caught.
+       The layout fault open_stub_on_arm of signoff/delay_line.toml is
+       caught by LVS in the same CI run.
    * - R36
-     - open
-     - .ci/run runs every configuration in signoff/. It is closed once a CI
-       run has passed with it.
+     - closed
+     - .ci/run runs every configuration in signoff/: bucket_scope,
+       delay_line and sample_array all ended in SIGNOFF PASS in the CI run of
+       a clean clone of commit 6a5881a.
