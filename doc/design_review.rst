@@ -665,8 +665,12 @@ passed in ``make corners`` or ``make crossings``, which CI does not run.
        run, gain_00_dev_pct). The leading dummy is not built. Listed in
        signoff/pending.
    * - R29, R32
-     - closed
-     - CI wall times are recorded in the README with the runs named.
+     - open
+     - CI wall times are recorded in the README with the runs named. With the
+       delay line extracted, a clean clone of commit 6a5881a took 79 minutes
+       41 seconds pinned to 2 cores, over the 60-minute budget of R32, and
+       32 minutes 3 seconds pinned to 6 cores. Listed in signoff/pending
+       (ci_wall_time).
    * - R35
      - closed
      - The starving-current fault is planted in the bias block, which stays

@@ -226,10 +226,13 @@ requirements.txt from pip.
 ## 5. Simulation time
 
 The CPU time of one whole-macro transient, and of its tolerances, is given in
-the design note "Whole-macro transient at the benches' tolerance". A clean clone of commit 40e1ee3 ran `.ci/run` with an empty HOME
-and a copy of shared/ beside it in 20 minutes 7 seconds of wall time, pinned
-to 6 of the 8 cores (`taskset -c 2-7`) while a second clean clone ran pinned to
-the other 2, with exit status 0 and SIGNOFF PASS for both configurations
-(103 CPU-minutes of user time). The clone pinned to 2 cores took 49 minutes
-23 seconds, also with exit status 0 and SIGNOFF PASS for both (design note on
-CI wall time).
+the design note "Whole-macro transient at the benches' tolerance"; with the
+delay line extracted, the quiet run of the mismatch bench took 111 s at tt on
+one core (design note on CI wall time). A clean clone of commit 6a5881a ran
+`.ci/run` with an empty HOME and a copy of shared/ beside it in 32 minutes
+3 seconds of wall time, pinned to 6 of the 8 cores (`taskset -c 2-7`) while a
+second clean clone ran pinned to the other 2, with exit status 0 and SIGNOFF
+PASS for bucket_scope, delay_line and sample_array. The clone pinned to 2
+cores took 79 minutes 41 seconds, also with exit status 0 and SIGNOFF PASS for
+all three. That is over the 60-minute budget for 2 cores, and the miss is
+listed in signoff/pending (design note on CI wall time).
