@@ -669,7 +669,8 @@ passed in ``make corners`` or ``make crossings``, which CI does not run.
      - CI wall times are recorded in the README with the runs named. With the
        delay line extracted, a clean clone of commit 6a5881a took 79 minutes
        41 seconds pinned to 2 cores, over the 60-minute budget of R32, and
-       32 minutes 3 seconds pinned to 6 cores. Listed in signoff/pending
+       32 minutes 3 seconds pinned to 6 cores; commit aa13864 took
+       26 minutes 43 seconds on all 8 cores. Listed in signoff/pending
        (ci_wall_time).
    * - R35
      - closed

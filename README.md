@@ -235,4 +235,8 @@ second clean clone ran pinned to the other 2, with exit status 0 and SIGNOFF
 PASS for bucket_scope, delay_line and sample_array. The clone pinned to 2
 cores took 79 minutes 41 seconds, also with exit status 0 and SIGNOFF PASS for
 all three. That is over the 60-minute budget for 2 cores, and the miss is
-listed in signoff/pending (design note on CI wall time).
+listed in signoff/pending (design note on CI wall time). A clean clone of
+commit aa13864, which differs from 6a5881a only in its documents and records,
+ran `.ci/run` on all 8 cores (`taskset -c 0-7`) alone in 26 minutes 43 seconds,
+with exit status 0 and SIGNOFF PASS for all three configurations, inside the
+30-minute budget.

@@ -33,7 +33,11 @@ A second clean clone of the same commit ran at the same time pinned to cores
 and SIGNOFF PASS for all three configurations. That is inside CI's 120-minute
 limit but 20 minutes over the 60-minute budget, and the miss is listed in
 signoff/pending. The 6-core run is over the 8-core budget of 30 minutes by
-2 minutes, with two cores fewer than that budget assumes.
+2 minutes, with two cores fewer than that budget assumes. A clean clone of
+commit aa13864, which differs from 6a5881a only in its documents and records,
+ran `.ci/run` alone on all 8 cores (`taskset -c 0-7`) in 26 minutes
+43 seconds, with exit status 0 and SIGNOFF PASS for all three
+configurations, inside the 30-minute budget.
 
 The extra time is that of the extracted delay line in every whole-macro
 transient. The quiet run of the mismatch bench (tt, sample 1, 8.7 us) took the
