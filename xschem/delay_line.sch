@@ -25,13 +25,13 @@ T {drives 22 reset gates} 2360 -110 0 0 0.2 0.2 {}
 T {22 taps, bit j of each bus is tap j-3; TAP[3] to TAP[18] are taps 0 to 15} 340 330 0 0 0.3 0.3 {}
 T {first starved inverter, output A} 340 370 0 0 0.2 0.2 {}
 T {starver, sets the rise time; L=0.5, about 80 uA for the extracted tap load} 460 490 0 0 0.2 0.2 {}
-T {switch, 2.4x the minimum W/L, so the starver and not the switch's threshold sets the ramp at ss_cold; L=0.15 keeps its gate load small} 460 590 0 0 0.2 0.2 {}
-T {switch, 2.4x the minimum W/L, so the starver and not the switch's threshold sets the ramp at ss_cold; L=0.15 keeps its gate load small} 460 690 0 0 0.2 0.2 {}
+T {switch, W/L = 23, so the starver and not the switch's threshold sets the ramp at ss_cold; L=0.15 keeps its gate load small} 460 590 0 0 0.2 0.2 {}
+T {switch, W/L = 10, so the starver and not the switch's threshold sets the ramp at ss_cold; L=0.15 keeps its gate load small} 460 690 0 0 0.2 0.2 {}
 T {starver, sets the fall time} 460 790 0 0 0.2 0.2 {}
 T {reset high while disabled} 960 550 0 0 0.2 0.2 {}
 T {starver, sets the rise time; L=0.5, about 80 uA for the extracted tap load} 1260 490 0 0 0.2 0.2 {}
-T {switch, 2.4x the minimum W/L, so the starver and not the switch's threshold sets the ramp at ss_cold; L=0.15 keeps its gate load small} 1260 590 0 0 0.2 0.2 {}
-T {switch, 2.4x the minimum W/L, so the starver and not the switch's threshold sets the ramp at ss_cold; L=0.15 keeps its gate load small} 1260 690 0 0 0.2 0.2 {}
+T {switch, W/L = 23, so the starver and not the switch's threshold sets the ramp at ss_cold; L=0.15 keeps its gate load small} 1260 590 0 0 0.2 0.2 {}
+T {switch, W/L = 10, so the starver and not the switch's threshold sets the ramp at ss_cold; L=0.15 keeps its gate load small} 1260 690 0 0 0.2 0.2 {}
 T {starver, sets the fall time} 1260 790 0 0 0.2 0.2 {}
 T {reset low while disabled} 1660 750 0 0 0.2 0.2 {}
 T {load of a next stage on tap 18} 2360 590 0 0 0.2 0.2 {}

@@ -58,7 +58,7 @@ The sources are laid out as follows.
 ## 2. Results
 
 Every figure below was made by `signoff run signoff/bucket_scope.toml` (verdict
-SIGNOFF PASS) with the bench named, at the corner named, and copied from that
+SIGNOFF PASS) in the CI run of a clean clone of commit 6a5881a, with the bench named, at the corner named, and copied from that
 run by `make records`. The sampler array and the delay line are simulated as
 extracted from their Magic layouts (capacitance only), and every other block
 from its schematic. ss_cold is ss at 1.62 V and -20 C, ff_hot is ff at 1.98 V and

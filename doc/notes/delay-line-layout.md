@@ -176,8 +176,9 @@ junction areas are those of attempt 3.
 | 4.2 / 2.1                  | 10.66 ns | 8.87 ns | 1.20             |
 
 A wider pfet switch shortens the line at ss_cold and lengthens it at ff_hot.
-With a switch much stronger than its starver, the inverter trips near the
-point where the opposite switch stops conducting, so the ramp runs from one
+The following reading of that was not checked by probing the tap's nodes. With
+a switch much stronger than its starver, the inverter trips near the point
+where the opposite switch stops conducting, so the ramp runs from one
 rail to about one threshold from the other. That swing is smallest at ss_cold
 (1.62 V) and largest at ff_hot (1.98 V), which is the opposite of a ramp to a
 threshold, so the switch width sets the mix of the two and with it the

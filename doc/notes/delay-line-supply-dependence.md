@@ -218,12 +218,14 @@ starver currents from IBIAS removes. The ±12 % goal needs a trip point that is
 set by a bias rather than by a threshold, as section 3.2 describes.
 
 
-### 3.4 Attempt 4, on the drawn line
+### 3.4 On the drawn line
 
 Switches much stronger than their starvers (L = 0.15, 3.4 um pfet and 1.5 um
-nfet) move the trip point from one threshold above a rail to one threshold
-below the other, whose swing grows with AVDD, so the two parts of the spread
-cancel. On the extracted line the window is 7.21, 8.53 and 7.51 ns at tt,
+nfet) narrow the spread: block runs that changed only the switch width showed
+that a wider pfet switch shortens the line at ss_cold and lengthens it at
+ff_hot. The reading that the trip point moves from one threshold above a rail
+towards one threshold below the other, whose swing grows with AVDD, was not
+checked by probing the tap's nodes. On the extracted line the window is 7.21, 8.53 and 7.51 ns at tt,
 ss_cold and ff_hot, and 7.03 to 8.53 ns over the crossings; the ±12 % goal is
 met everywhere but at ff_rc_high (7.025 ns). The block runs that isolate the
 switch width and the drawn attempts are in the note "Delay line layout",
