@@ -549,7 +549,11 @@ sign-off configuration. The open items are the following.
   against 0.2 % in the design review. The leading dummy is not built.
 - VREF moves by 62 to 86 mV over cycles 0 to 3 and recovers before the first
   re-sample. The local sink mirror on its own leg is not built.
-- The stretch row for the offset after CDS is missed. It gates nothing.
+- The stretch row for the offset after CDS is missed. It gates nothing. With
+  the delay line extracted, channels 0 and 15 sit 2.25 and 1.65 mV below the
+  array mean on average over the 64 samples of ``make mc`` at tt (extracted
+  array and delay line), and set the worst offset in 63 of them; the cause is
+  not isolated.
 
 The rows that the sign-off run did not meet are given in the following table,
 with the reason that the pending list gives.

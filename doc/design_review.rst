@@ -670,8 +670,10 @@ passed in ``make corners`` or ``make crossings``, which CI does not run.
        delay line extracted, a clean clone of commit 6a5881a took 79 minutes
        41 seconds pinned to 2 cores, over the 60-minute budget of R32, and
        32 minutes 3 seconds pinned to 6 cores; commit aa13864 took
-       26 minutes 43 seconds on all 8 cores. Listed in signoff/pending
-       (ci_wall_time).
+       26 minutes 43 seconds on all 8 cores. Five attempts at a cheaper
+       whole-macro run are recorded in the design note on CI wall time;
+       each either moved the figures or saved too little, and none is used.
+       Listed in signoff/pending (ci_wall_time).
    * - R35
      - closed
      - The starving-current fault is planted in the bias block, which stays

@@ -95,11 +95,13 @@ In the same run the gain spread is 0.25 to 0.41 % at tt, 0.19 to 0.33 % at
 ss_cold and 0.33 to 0.59 % at ff_hot, and the offset after CDS 1.66 to 2.73 mV
 at tt (mismatch bench, extracted array and delay line). Every cell tracks from
 before the event, so each has its own tracking time constant, at most 191 ps at ss_cold
-(cell 5, range 1). Over 64 fixed-seed mismatch samples at tt (`make mc`, recorded in the
-mismatch record, made before the delay line was drawn, so with the extracted
-array and the delay line's schematic) the gain spread is 0.21 to 0.57 %, mean
-0.37 %, the offset after CDS 0.82 to 2.69 mV, mean 1.50 mV, with 6 samples above
-the 2 mV stretch goal, and the offset before CDS 24 to 75 mV.
+(cell 5, range 1). Over 64 fixed-seed mismatch samples at tt (`make mc` of commit
+e5fee18, recorded in the mismatch record, extracted array and delay line) the
+gain spread is 0.18 to 0.47 %, mean 0.32 %, the offset after CDS 1.52 to
+3.21 mV, mean 2.37 mV, with 53 samples above the 2 mV stretch goal, and the
+offset before CDS 27 to 78 mV. Channels 0 and 15 sit 2.25 and 1.65 mV below
+the mean on average over those samples, the others 0.14 to 0.39 mV above it
+(design note on channel offsets after CDS).
 The block benches at the crossings of process, supply, temperature and the
 passives are recorded in the crossing record that `make crossings` writes
 (delay line extracted, other blocks from their schematics).
@@ -239,4 +241,6 @@ listed in signoff/pending (design note on CI wall time). A clean clone of
 commit aa13864, which differs from 6a5881a only in its documents and records,
 ran `.ci/run` on all 8 cores (`taskset -c 0-7`) alone in 26 minutes 43 seconds,
 with exit status 0 and SIGNOFF PASS for all three configurations, inside the
-30-minute budget.
+30-minute budget. The attempts at a cheaper whole-macro run (tolerances, a digital
+clock source, bridge delays, the tracking run's step), and why none is used,
+are in the same design note.

@@ -101,3 +101,34 @@ lay within 0.3 to 1.6 mV of their mean, so the change of bus load from 19
 capacitors at cell 0's hold edge to 4 at cell 15's leaves no gradient near the
 5 mV row. The final figures, with the wider cell switch, are in the records of
 the release run.
+
+## 5. End channels with the delay line extracted
+
+With the delay line simulated from its layout, channels 0 and 15 lie lower
+against the others than they did with its schematic. Without mismatch, the
+quiet OUT levels of the capture benches (channel record of the sign-off run,
+range 1) put them at the following distances from the mean of the 16 channels.
+
+| Corner  | Delay line schematic: channels 0, 15 | Delay line extracted: channels 0, 15 | Channels 1 to 14, extracted |
+|---------|--------------------------------------|--------------------------------------|-----------------------------|
+| tt      | -1.00, -1.01 mV                      | -2.33, -1.34 mV                      | +0.05 to +0.52 mV           |
+| ss_cold | -0.64, -0.48 mV                      | -1.30, -0.87 mV                      | -0.02 to +0.31 mV           |
+| ff_hot  | -2.11, -2.07 mV                      | -3.96, -3.11 mV                      | +0.17 to +0.85 mV           |
+
+The schematic column is the channel record of the release run (commit
+839479f), the extracted one that of the run of commit 6a5881a. Over the 64
+fixed-seed samples of `make mc` at tt with the line extracted, channel 0 sits
+2.25 mV and channel 15 1.65 mV below the array mean on average (standard
+deviations 0.49 and 0.52 mV), and channels 1 to 14 0.14 to 0.39 mV above it
+(0.38 to 0.58 mV standard deviation). The worst channel is channel 0 in 50
+samples, channel 15 in 13 and channel 12 in one, and the worst offset after
+CDS is 1.52 to 3.21 mV over the 64 samples, within the
+5 mV row, with 53 samples above the 2 mV stretch goal (6 of 64 with the
+schematic line).
+
+The strobes' edges are not what differs. In the quiet run of the capture bench
+of the CI run of commit e5fee18, every S_k falls from 80 to 20 % of AVDD in
+29.4 to 29.7 ps at tt, 28.1 to 28.2 ps at ff_hot and 36.8 to 37.1 ps at
+ss_cold, the end channels included. What else sets the end channels apart
+(the dummy columns beside them, the bus load at the first and last hold edges)
+was not isolated by a block run, and no fix is built.

@@ -62,3 +62,64 @@ Of the 68 whole-macro transients of the spec check (3 for each capture bench
 at each corner, 2 for the droop bench), 48 belong to the mismatch bench (8 samples at each of the 3 corners the gain spread row names,
 each with a quiet and a stepped run), so the run's length is mostly set by
 that row.
+
+## Attempts at a cheaper whole-macro run
+
+Every attempt below changes one line of one deck: the quiet run of the
+mismatch bench at tt, sample 1, as the CI run of commit e5fee18 wrote it
+(`quiet.sp` with its `header.spice`, `cells.spice` and `sequencer.vvp`, the
+extracted array and delay line inside). Each variant ran in ngspice 45 on one
+thread, with `rusage all` after the transient; OUT at the 16 SAMPLE falls, the
+hold instants and the other levels were read from its waves by
+`bucket_scope.macro.measure`, as the bench reads them. Iterations and time
+points do not depend on the load; the wall times were taken with up to four
+runs at once on this 8-core machine, the first alone and the reference beside the eight runs of `make mc`.
+
+The reference is the same deck with a relative tolerance of 1e-5 and a 1 ns
+maximum step: 27,974 accepted time points, 97,305 iterations, 5 minutes 4 s.
+The benches' deck (relative tolerance 1e-4, 5 ns maximum step) took 126 s
+alone, with 13,251 accepted and 2,906 rejected time points and 50,914
+iterations; device evaluation took 78.0 s, factorisation 17.6 s, solution
+4.5 s and the truncation-error test 6.4 s. Its OUT levels lie within 0.25 mV
+of the reference and its hold instants within 2 ps.
+
+| Attempt (one change to the benches' deck)                            | Iterations | Wall time | OUT against the reference | Hold instants |
+|----------------------------------------------------------------------|-----------:|----------:|--------------------------:|--------------:|
+| none (the benches' deck)                                             | 50,914     | 126 s     | 0.25 mV                   | 2 ps          |
+| `set xtrtol=7`: the default truncation tolerance                     | 31,697     | 72 s      | 3.45 mV                   | 22 ps         |
+| `set xtrtol=3`                                                       | 38,838     | 107 s     | 1.10 mV                   | 9 ps          |
+| `set xtrtol=2`                                                       | 42,597     | 114 s     | 0.32 mV                   | 5 ps          |
+| Gear integration                                                     | 59,049     | 147 s     | not read                  | not read      |
+| 10 ns maximum step                                                   | 50,363     | 130 s     | not read (one Icarus time reversal) | not read |
+| clock, reset, START and range from a digital d_source, no adc_bridge | 43,466     | 89 s      | void: 29 Icarus time reversals | void     |
+| the same with `irreversible=1` on the sequencer's d_cosim            | 43,466     | 98 s      | void: 29 Icarus time reversals | void     |
+| input bridge and d_cosim delays 1 ps instead of 1 ns each            | 48,935     | 122 s     | 0.26 mV                   | moves 2 ns with the clock-to-output delay |
+| ADC switch inverter delay 1 ps instead of 20 ps                      | 49,587     | 142 s     | 1.40 mV                   | 2 ps          |
+
+ngspice lowers the truncation tolerance from 7 to 1 in every deck that holds
+an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in the log),
+and `xtrtol` overrides that. Raising it is the one change that saves much, and
+it moves the channel offsets by up to 3.45 mV, as much as the 5 mV offset row
+allows; at 2 it saves 10 % of the run for an error a third larger than the
+benches' deck. A clock from a digital source saves 15 % of the iterations and
+30 % of the device evaluation time, but the Icarus bridge then reports a time
+reversal at 29 clock edges ("Error: time reversal (2.00099e-07->1.970649368e-07)
+in Icarus Shim VPI!" is the first): ngspice called it at a clock edge and then
+again at an earlier time. The benches' deck, whose clock reaches the bridge
+through an adc_bridge from 0.2 ns ramps, reported none. The bridge delays save
+4 % and move every sequencer output by 2 ns. Removing the inverter's 20 ps
+skew changes the ADC switch, not the numerics, and OUT moves by 1.4 mV. None of
+these is used.
+
+The tracking block run of the capture bench (two copies of the front end,
+delay line and array for 30 ns with a 5 ps maximum step, 117 s at tt in the CI
+run) took 70 s with a 10 ps and 38 s with a 20 ps maximum step, but the cells'
+tracking time constants moved by up to 17 and 27 ps (77 to 147 ps at 5 ps), so
+it keeps its step.
+
+The delay line's 560 extracted transistors are about two thirds of the
+macro's (count in the run's netlists); how the run time splits between the
+blocks was not measured. The 48 mismatch runs are set by the locked eight samples at each
+of three corners, and each needs its quiet and its stepped capture. With
+these attempts recorded the 2-core budget stays missed, and ci_wall_time stays
+in signoff/pending.

@@ -103,9 +103,13 @@ switches of section 3.2 lengthen the A and TAP trunks).
 | VBN_L   | 141                 | 130      |
 | VBP_L   | 155                 | 130      |
 
-As first drawn, the largest coupling between the TN, X and S nets of two
-different columns was 7.4 aF (not measured again on the present layout), between SD[1] and SD[2] (and SD[0] and SD[1]). Between active columns
-it is 2.8 aF, from S[k+1] to X[k]. With a hold edge of 57 ps, such a coupling
+The largest coupling between the TN, X and S nets of two different columns
+is 7.4 aF, between SD[1] and SD[2] (and SD[0] and SD[1]). Between active
+columns it is 2.8 aF, from S[k+1] to X[k]. Both figures were read from the
+line as first drawn, and read again, unchanged (7.39 and 2.78 aF), from the
+extracted netlist of the present layout in the CI run of commit e5fee18, with
+TAP[j] and TN[j] counted in column j-3, X[k] and S[k] in column k and SD[k] in
+column 16+k. With a hold edge of 57 ps, such a coupling
 moves a neighbouring edge by about 0.1 ps.
 
 As first drawn, the strobe testbench on the extracted line at tt printed the
