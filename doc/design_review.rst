@@ -670,9 +670,13 @@ passed in ``make corners`` or ``make crossings``, which CI does not run.
        delay line extracted, a clean clone of commit 6a5881a took 79 minutes
        41 seconds pinned to 2 cores, over the 60-minute budget of R32, and
        32 minutes 3 seconds pinned to 6 cores; commit aa13864 took
-       26 minutes 43 seconds on all 8 cores. Five attempts at a cheaper
-       whole-macro run are recorded in the design note on CI wall time;
-       each either moved the figures or saved too little, and none is used.
+       26 minutes 43 seconds on all 8 cores. A clean clone of commit
+       0da5e61 took 20 minutes 51 seconds on all 8 cores and, run alone,
+       85 minutes 22 seconds pinned to 2 cores. The attempts at a cheaper
+       whole-macro run (tolerances, integration, step, clock source, bridge
+       delays) and tracking run are recorded in the design note on CI wall
+       time; each either moved the figures or saved too little, and none is
+       used.
        Listed in signoff/pending (ci_wall_time).
    * - R35
      - closed

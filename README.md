@@ -241,6 +241,9 @@ listed in signoff/pending (design note on CI wall time). A clean clone of
 commit aa13864, which differs from 6a5881a only in its documents and records,
 ran `.ci/run` on all 8 cores (`taskset -c 0-7`) alone in 26 minutes 43 seconds,
 with exit status 0 and SIGNOFF PASS for all three configurations, inside the
-30-minute budget. The attempts at a cheaper whole-macro run (tolerances, a digital
+30-minute budget. A clean clone of commit 0da5e61 ran `.ci/run` alone on all
+8 cores in 20 minutes 51 seconds and then, alone again, pinned to cores 0 and
+1 in 85 minutes 22 seconds, both with exit status 0 and SIGNOFF PASS for all
+three configurations; the 2-core run is over its budget. The attempts at a cheaper whole-macro run (tolerances, a digital
 clock source, bridge delays, the tracking run's step), and why none is used,
 are in the same design note.

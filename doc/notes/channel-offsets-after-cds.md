@@ -104,8 +104,9 @@ the release run.
 
 ## 5. End channels with the delay line extracted
 
-With the delay line simulated from its layout, channels 0 and 15 lie lower
-against the others than they did with its schematic. Without mismatch, the
+Since the delay line is simulated from its layout, with its switches resized
+for it (the other leaves were redrawn with their netlists unchanged apart from
+net names), channels 0 and 15 lie lower against the others than before. Without mismatch, the
 quiet OUT levels of the capture benches (channel record of the sign-off run,
 range 1) put them at the following distances from the mean of the 16 channels.
 
@@ -126,9 +127,19 @@ CDS is 1.52 to 3.21 mV over the 64 samples, within the
 5 mV row, with 53 samples above the 2 mV stretch goal (6 of 64 with the
 schematic line).
 
-The strobes' edges are not what differs. In the quiet run of the capture bench
+The offset arises after the column, not on the hold capacitors. In the
+quiet run of the capture bench (CI run of commit 0da5e61, no mismatch), COL at the
+end of each signal read lies within 0.04 mV of its mean at tt and 0.08 mV at
+ff_hot for all 16 channels, and at the end of each re-sample read within
+0.02 mV except channel 0 (0.23 and 0.25 mV low), while OUT at the SAMPLE falls
+puts channels 0 and 15 at -2.33 and -1.34 mV (tt) and -3.96 and -3.11 mV
+(ff_hot). Channel 0 is the first channel read and channel 15 the last.
+
+The strobes' edges are not what differs either. In the quiet run of the capture bench
 of the CI run of commit e5fee18, every S_k falls from 80 to 20 % of AVDD in
 29.4 to 29.7 ps at tt, 28.1 to 28.2 ps at ff_hot and 36.8 to 37.1 ps at
-ss_cold, the end channels included. What else sets the end channels apart
-(the dummy columns beside them, the bus load at the first and last hold edges)
-was not isolated by a block run, and no fix is built.
+ss_cold, the end channels included. In the readout, with ARM low, the dummies'
+gates SD[0] to SD[2] rise only with RESAMPLE_0 and RESAMPLE_15 together (two
+series pfets in the extracted line), as at the cell reset, so the dummies are
+not re-sampled in the reads of channels 0 and 15. What sets the first and last reads apart was not isolated
+by a block run, and no fix is built.

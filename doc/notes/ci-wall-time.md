@@ -63,6 +63,18 @@ at each corner, 2 for the droop bench), 48 belong to the mismatch bench (8 sampl
 each with a quiet and a stepped run), so the run's length is mostly set by
 that row.
 
+## Both budgets on one tree, each run alone
+
+A clean clone of commit 0da5e61 (mktemp -d, a copy of shared/ beside it, an
+empty HOME) ran `.ci/run` alone on all 8 cores (`taskset -c 0-7`) in
+20 minutes 51 seconds of wall time and 145 CPU-minutes of user time, with exit
+status 0 and SIGNOFF PASS for bucket_scope, delay_line and sample_array. A
+second clean clone of the same commit then ran alone pinned to cores 0 and 1
+(`taskset -c 0,1`), the other six idle, in 85 minutes 22 seconds and
+166 CPU-minutes, also with exit status 0 and SIGNOFF PASS for all three. The
+spec check of bucket_scope took 4968 s of it. The 8-core run is inside its
+30-minute budget; the 2-core run is 25 minutes over its 60.
+
 ## Attempts at a cheaper whole-macro run
 
 Every attempt below changes one line of one deck: the quiet run of the
