@@ -244,6 +244,9 @@ with exit status 0 and SIGNOFF PASS for all three configurations, inside the
 30-minute budget. A clean clone of commit 0da5e61 ran `.ci/run` alone on all
 8 cores in 20 minutes 51 seconds and then, alone again, pinned to cores 0 and
 1 in 85 minutes 22 seconds, both with exit status 0 and SIGNOFF PASS for all
-three configurations; the 2-core run is over its budget. The attempts at a cheaper whole-macro run (tolerances, a digital
+three configurations; the 2-core run is over its budget. Commit 0e71732, which
+changes only the pending list, took 33 minutes 9 seconds alone on all 8 cores
+(exit status 0, SIGNOFF PASS for all three) while the machine ran the same
+single deck about 40 % slower than before (design note on CI wall time). The attempts at a cheaper whole-macro run (tolerances, a digital
 clock source, bridge delays, the tracking run's step), and why none is used,
 are in the same design note.

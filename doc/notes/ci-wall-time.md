@@ -75,6 +75,15 @@ second clean clone of the same commit then ran alone pinned to cores 0 and 1
 spec check of bucket_scope took 4968 s of it. The 8-core run is inside its
 30-minute budget; the 2-core run is 25 minutes over its 60.
 
+The machine's speed is not steady. Commit 0e71732, which changes only the
+pending list against 0da5e61, ran `.ci/run` alone on all 8 cores from a clean
+clone in 33 minutes 9 seconds and 238 CPU-minutes, with exit status 0 and
+SIGNOFF PASS for all three configurations, over the 30-minute budget. The
+benches' quiet deck of the next section, run alone on the idle machine, took
+126 s before the runs of this section and 177 s after them, with the same
+50,914 iterations, so the same work ran about 40 % slower in that run than in
+the run of 0da5e61.
+
 ## Attempts at a cheaper whole-macro run
 
 Every attempt below changes one line of one deck: the quiet run of the
