@@ -201,6 +201,34 @@ def test_garbled_mismatch_record(tmp_path, old, new, message):
         recs.read_mismatch_record(path)
 
 
+def test_mismatch_record_names_its_drawn_blocks(run_records, tmp_path):
+    assert run_records.mismatch_mc_drawn == "the sampler array"
+    recs.write(run_records, tmp_path)
+    first = (tmp_path / "mismatch_mc.csv").read_text().splitlines()[0]
+    assert "with the sampler array simulated as extracted" in first
+
+
+def test_mismatch_record_without_drawn_blocks(tmp_path):
+    path = tmp_path / "mismatch.md"
+    path.write_text("\n".join(line for line in MC.read_text().splitlines()
+                              if not line.startswith("Simulated as extracted")))
+    with pytest.raises(RecordError, match="Simulated as extracted"):
+        recs.mismatch_record_drawn(path)
+
+
+def test_drawn_of_run(tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "sample_array.spice").write_text("* sample_array, extracted by Magic\n")
+    (netlists / "delay_line.schematic.spice").write_text("* delay_line\n")
+    assert recs.drawn_of_run(tmp_path) == "the sampler array"
+    (netlists / "delay_line.spice").write_text("* delay_line, extracted by Magic\n")
+    assert recs.drawn_of_run(tmp_path) == "the sampler array and the delay line"
+    (netlists / "sample_array.spice").write_text("* sample_array\n")
+    (netlists / "delay_line.spice").unlink()
+    assert recs.drawn_of_run(tmp_path) == "no drawn block"
+
+
 def test_empty_mismatch_record(tmp_path):
     path = tmp_path / "mismatch.md"
     path.write_text("# Mismatch over 0 samples\n")

@@ -247,6 +247,7 @@ with exit status 0 and SIGNOFF PASS for all three configurations, inside the
 three configurations; the 2-core run is over its budget. Commit 0e71732, which
 changes only the pending list, took 33 minutes 9 seconds alone on all 8 cores
 (exit status 0, SIGNOFF PASS for all three) while the machine ran the same
-single deck about 40 % slower than before (design note on CI wall time). The attempts at a cheaper whole-macro run (tolerances, a digital
-clock source, bridge delays, the tracking run's step), and why none is used,
-are in the same design note.
+single deck about 40 % slower than before (design note on CI wall time).
+The attempts at a cheaper whole-macro run (tolerances, a digital clock source,
+bridge delays, the tracking run's step), and why none is used, are in the same
+design note.

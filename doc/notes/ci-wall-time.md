@@ -81,8 +81,9 @@ clone in 33 minutes 9 seconds and 238 CPU-minutes, with exit status 0 and
 SIGNOFF PASS for all three configurations, over the 30-minute budget. The
 benches' quiet deck of the next section, run alone on the idle machine, took
 126 s before the runs of this section and 177 s after them, with the same
-50,914 iterations, so the same work ran about 40 % slower in that run than in
-the run of 0da5e61.
+50,914 iterations: the machine ran the same deck about 40 % slower after
+these runs than before them. When in between it slowed was not measured, so
+the 33 minutes are not put down to the tree.
 
 ## Attempts at a cheaper whole-macro run
 

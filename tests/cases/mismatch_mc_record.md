@@ -1,5 +1,7 @@
 # Mismatch over 3 samples
 
+Simulated as extracted: the sampler array; every other block from its schematic, which the status column calls schematic.
+
 Offset before CDS, offset after CDS and gain spread of each sample:
 
 ```
