@@ -9,12 +9,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bucket_scope import blocks, macro, model, spice                # noqa: E402
+from bucket_scope import blocks, macro, model, spice, timing        # noqa: E402
 from bucket_scope import reconstruction as recon                    # noqa: E402
 from bucket_scope.waves import WaveError                            # noqa: E402
 
-FIRST_PEAK_V = {0: 0.200, 1: 0.450}
-LEAD_NS      = 1.5      # ring start ahead of the first hold edge
 STEP_FS      = 0.5      # rail step for the channel gains, of full scale
 STEP_NS      = macro.cycle_ns(macro.FIRE_CYCLE) - 40.0
 
@@ -51,8 +49,8 @@ def main():
     gain = recon.channel_gains(curve, quiet["out_v"], stepped["out_v"], step_v, span_v)
 
     # Ring whole-macro run, the ADC starting from the other rail
-    amplitude = recon.ring_amplitude(FIRST_PEAK_V[range_select])
-    t0_ns = quiet["hold_ns"][0] - LEAD_NS
+    amplitude = recon.ring_amplitude(recon.RING_FIRST_PEAK_V[args.range])
+    t0_ns = quiet["hold_ns"][0] - recon.RING_LEAD_NS
     stimulus = recon.ring(amplitude, t0_ns)
     (t_peak, v_peak), (t_trough, v_trough) = recon.ring_extremes(amplitude, t0_ns)
     ringing = macro.measure(macro.simulate(setup, macro.ring(amplitude, t0_ns), range_select, "ring",
@@ -104,7 +102,7 @@ def main():
     figure("first_trough_mv", 1e3 * v_trough)
     figure("first_peak_channel", min(range(recon.CHANNELS), key=lambda k: abs(quiet["hold_ns"][k] - t_peak)))
     figure("first_trough_channel", min(range(recon.CHANNELS), key=lambda k: abs(quiet["hold_ns"][k] - t_trough)))
-    figure("window_ns", 16 * (quiet["hold_ns"][-1] - quiet["hold_ns"][0]) / 15)
+    figure("window_ns", timing.window_ns(quiet["hold_ns"]))
     # Channel 0 against the others, and the offsets along the array, without mismatch
     others = sum(gain[1:]) / (recon.CHANNELS - 1)
     figure("gain_00_dev_pct", 100 * abs(gain[0] / others - 1))

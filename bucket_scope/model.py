@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +15,7 @@ ROOT        = Path(__file__).resolve().parent.parent
 CHECK_CASES = {1: "tests/cases/model_check_r1.txt", 2: "tests/cases/model_check_r2.txt"}
 SPAN_FS     = 2.4           # inversion span over the range's full scale
 KEYS        = ("corner", "range", "vrail", "reset", "curve")
+SOURCE      = ROOT / "model" / "bucket_scope.sv"
 
 
 class ModelError(RuntimeError):
@@ -106,6 +108,33 @@ def read_params(path, fire_ns, source="model"):
                       span_v=SPAN_FS * 0.25 * range_number,
                       source=source, corner=corner[0], range=range_number)
     return figures.check(), vrail
+
+
+# -----------------------------------------------------------------------------
+# Operating range
+# -----------------------------------------------------------------------------
+
+def _localparam(text, name, where):
+    found = re.findall(rf"^\s*localparam\s+real\s+{name}\s*=\s*([^;]*);", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ModelError(f"{where}: {len(found)} definitions of {name}, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ModelError(f"{where}: {name} = {found[0].strip()!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ModelError(f"{where}: {name} is not finite")
+    return value
+
+
+def ibias_bounds(path=SOURCE):
+    """Lowest and highest IBIAS, in A, with which the model captures."""
+    text = Path(path).read_text()
+    nominal = _localparam(text, "IBIAS_A", path)
+    spread = _localparam(text, "IBIAS_SPREAD", path)
+    if not (nominal > 0 and 0 < spread < 1):
+        raise ModelError(f"{path}: IBIAS_A {nominal} and IBIAS_SPREAD {spread} give no range")
+    return nominal * (1 - spread), nominal * (1 + spread)
 
 
 # -----------------------------------------------------------------------------

@@ -13,6 +13,10 @@ import numpy as np
 CHANNELS = 16
 SOURCES  = ("schematic", "extracted layout", "model")
 
+# Test ring of each range, and its start ahead of the first hold edge
+RING_FIRST_PEAK_V = {1: 0.200, 2: 0.450}
+RING_LEAD_NS      = 1.5
+
 
 class RecordError(ValueError):
     pass

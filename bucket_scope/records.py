@@ -37,6 +37,10 @@ LABELS = {
     "gain_spread":              "gain spread",
     "droop_last_cell":          "droop of the last cell, worse range",
     "strobe_window":            "strobe window",
+    "bias_window_low":          "strobe window, lowest IBIAS",
+    "bias_window_high":         "strobe window, highest IBIAS",
+    "bias_timing_low":          "ring timing error, lowest IBIAS",
+    "bias_timing_high":         "ring timing error, highest IBIAS",
     "supply_average":           "average supply current",
     "ota_stability":            "OTA phase margin",
     "model_agreement":          "model against transistors",
@@ -51,7 +55,7 @@ LABELS = {
 # Drawn blocks, with their short and long names, and the benches whose runs hold
 # them; the other benches include their schematics
 DRAWN         = {"sample_array": ("array", "sampler array"), "delay_line": ("delay line", "delay line")}
-DRAWN_BENCHES = ("capture", "capture_r2", "mismatch", "droop", "strobe")
+DRAWN_BENCHES = ("capture", "capture_r2", "mismatch", "droop", "strobe", "strobe_bias")
 OTHER_SOURCES = {"seq_bench": "Icarus bench", "seq_flow": "OpenROAD flow"}
 
 

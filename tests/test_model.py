@@ -295,3 +295,46 @@ def test_agreement_garbled(linear, values):
         agreement_mv(linear, values, [0.9] * 16)
     with pytest.raises(RecordError):
         agreement_mv(linear, [0.9] * 16, values)
+
+
+# ------------------------------------------------------------------------------
+# IBIAS range
+# ------------------------------------------------------------------------------
+
+LIMITS = """    localparam real SUPPLY_MAX_V = 1.98;
+    localparam real IBIAS_A      = {nominal};
+    localparam real IBIAS_SPREAD = {spread};
+"""
+
+
+def test_ibias_bounds_known_answer(tmp_path):
+    source = tmp_path / "model.sv"
+    source.write_text(LIMITS.format(nominal="10e-6", spread="0.05"))
+    low, high = model.ibias_bounds(source)
+    assert (low, high) == (pytest.approx(9.5e-6), pytest.approx(10.5e-6))
+
+
+def test_ibias_bounds_of_the_model():
+    low, high = model.ibias_bounds()
+    assert low < 10e-6 < high
+    assert 10e-6 - low == pytest.approx(high - 10e-6)
+
+
+@pytest.mark.parametrize("text", [
+    LIMITS.format(nominal="10e-6", spread="0.0x5"),
+    LIMITS.format(nominal="10e-6", spread="1.5"),
+    LIMITS.format(nominal="-10e-6", spread="0.05"),
+    LIMITS.format(nominal="10e-6", spread="0.05").replace("IBIAS_SPREAD", "IBIAS_WIDTH"),
+    LIMITS.format(nominal="10e-6", spread="0.05") + "    localparam real IBIAS_SPREAD = 0.1;\n",
+    "",
+])
+def test_ibias_bounds_garbled(tmp_path, text):
+    source = tmp_path / "model.sv"
+    source.write_text(text)
+    with pytest.raises(ModelError):
+        model.ibias_bounds(source)
+
+
+def test_ibias_bounds_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        model.ibias_bounds(tmp_path / "missing.sv")

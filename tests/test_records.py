@@ -60,7 +60,9 @@ def test_run_identity(run_records):
 def test_row_table(run_records):
     names = [row["row"] for row in run_records.rows]
     assert names[:3] == ["function_typ", "capture_error_r1", "capture_error_r2"]
-    assert len(names) == 17
+    assert len(names) == 21
+    assert names[names.index("strobe_window") + 1:][:4] == [
+        "bias_window_low", "bias_window_high", "bias_timing_low", "bias_timing_high"]
     spread = one(run_records.rows, row="gain_spread")
     assert spread["high"] == 1.5 and spread["low"] is None and spread["limit"] == "at most 1.5"
     assert spread["worst"] == pytest.approx(1.9287) and spread["where"] == "tt sample 2"
@@ -74,6 +76,7 @@ def test_figure_sources(run_records):
     assert one(run_records.figures, row="capture_error_r1", where="tt")["source"] == recs.ARRAY
     assert one(run_records.figures, row="droop_last_cell", where="ff_hot")["source"] == recs.ARRAY
     assert one(run_records.figures, row="strobe_window", where="ss_cold")["source"] == recs.ARRAY
+    assert one(run_records.figures, row="bias_timing_low", where="ff_hot")["source"] == recs.ARRAY
     assert one(run_records.figures, row="ota_stability", where="tt")["source"] == "schematic"
     assert one(run_records.figures, row="gain_spread", where="tt sample 10")["value"] == 1.57518
 

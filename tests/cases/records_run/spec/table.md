@@ -8,6 +8,10 @@
 | channel-to-channel gain spread, (max - min) / mean over the 16 channels, with mismatch | at most 1.5 | 1.9287 | % | tt sample 2 | 1.0354 | 1.9287 | missed on the schematic |
 | change of the last cell's held full-scale value from the start of the readout to its own read, referred to the probed rail | at most 5 | 0.48834 | mV | ff_hot | 0.48834 | 0.48834 | met on the schematic |
 | 16 times the mean interval between hold edges, 8 ns within 20% | at least 6.4, at most 9.6 | 6.6759 | ns | ff_hot | 6.6759 | 9.1654 | met on the schematic |
+| strobe window with IBIAS at the lowest value that the model accepts | at least 6.4, at most 9.6 | 9.4022 | ns | ss_cold | 7.4623 | 9.4022 | met on the schematic |
+| strobe window with IBIAS at the highest value that the model accepts | at least 6.4, at most 9.6 | 6.5311 | ns | ff_hot | 6.5311 | 8.9421 | met on the schematic |
+| range 1 test ring at the hold instants of the lowest accepted IBIAS against those of 10 uA | at most 10 | 6.2103 | mV rms | ff_hot | 4.9906 | 6.2103 | met on the schematic |
+| range 1 test ring at the hold instants of the highest accepted IBIAS against those of 10 uA | at most 10 | 5.9031 | mV rms | ff_hot | 4.6217 | 5.9031 | met on the schematic |
 | average analog supply current over one capture and readout | at most 1 | 0.7659 | mA | tt | 0.7659 | 0.7659 | met on the schematic |
 | CDS amplifier phase margin, worst of the clamped and amplifying phases, with the clamp switch, the column bus and the 2 pF load | at least 60 | 68.333 | deg | ff_hot | 68.333 | 87.658 | met on the schematic |
 | real-number model against transistors on the 16 captured ring samples, referred to the probed rail | at most 3 |  | mV rms |  |  |  | not measured |
