@@ -101,7 +101,8 @@ and are buffered again on AVDD inside the analog core.
    * - IBIAS
      - input
      - AVDD
-     - 10 µA bias current sunk into the macro.
+     - Bias current sunk into the macro, 10 µA within ±2 %. The hold
+       instants scale with IBIAS.
    * - OUT
      - output
      - AVDD
@@ -202,6 +203,14 @@ three trailing dummies close on the trailing taps, so the last active cells do
 not close onto an empty bus. The window is the span of the 16 active hold
 edges, 8 ns ±20 % at every corner.
 
+Every interval is set by the starving current, so the hold instants scale
+with IBIAS, while reconstruction and the model take the instants of 10 µA. The
+strobe_bias bench runs the extracted delay line and array at 10 µA and at both
+ends of the ±2 % range of section 2. Its rows hold the window, and the range 1
+test ring at the shifted instants against the ring at those of 10 µA, to the
+limits of the strobe window and the capture error at every corner
+(section 4.1).
+
 3.3 Readout timing
 ------------------
 
@@ -231,7 +240,7 @@ The tables of this section are the records that ``make records`` copies from
 that run into doc/records, and the plots are drawn from the same records by
 ``make datasheet``, which also builds this document.
 
-The strobe row is a figure of the extracted delay line and array, the OTA
+The strobe rows are figures of the extracted delay line and array, the OTA
 row of the schematics, and the sequencer rows
 come from its Icarus bench and its OpenROAD flow. The model
 agreement row compares the real-number model with the transistors of the
@@ -239,8 +248,9 @@ capture bench. The mismatch rows give the worst of the fixed-seed samples at
 each corner where they run. The status of each row is the verdict of the
 sign-off run's report.
 
-The capture error rows of both ranges, the gain spread, the strobe window, the
-OTA phase margin and the model agreement run at tt, ss_cold and ff_hot. The
+The capture error rows of both ranges, the gain spread, the strobe window and
+its rows at the IBIAS bounds, the OTA phase margin and the model agreement run
+at tt, ss_cold and ff_hot. The
 specification names fewer corners for the rows of the following table, which
 run at those corners only.
 
@@ -424,6 +434,10 @@ model.par. It holds the corner, the range, the quiet rail, the reset level, the
 cubic F and, for each channel k, its opening and hold instants after FIRE, its
 tracking time constant, its gain and its quiet OUT. A capture on a range whose
 file was not given is reported as an error, and OUT then stays at AVSS.
+A capture whose supplies or IBIAS lie outside the ranges of section 2 is
+reported as a warning, and OUT stays at AVSS for that capture. The instants of
+the file are those of 10 µA, so the model holds no figure of a chip whose IBIAS
+is further off.
 
 The model computes each channel as
 

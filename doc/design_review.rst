@@ -544,6 +544,12 @@ recorded after the next whole sign-off run.
      - .ci/run runs every configuration in signoff/ that is not a limits
        file.
      - .ci/run.
+   * - R37
+     - minor
+     - The model accepted IBIAS from 8 to 12 uA with the 10 uA hold instants,
+       and 5 % off moves the ring by over 10 mV.
+     - Model and datasheet narrowed to 10 uA ±2 %.
+     - strobe_bias rows.
 
 7. Runs that cover the findings
 ===============================
@@ -562,11 +568,11 @@ following table.
    * - Run
      - In CI
      - Findings
-   * - signoff run of signoff/bucket_scope.toml: capture, capture_r2, strobe
-       and ota benches at tt, ss_cold and ff_hot, mismatch bench, droop bench
+   * - signoff run of signoff/bucket_scope.toml: capture, capture_r2, strobe,
+       strobe_bias and ota benches at tt, ss_cold and ff_hot, mismatch bench, droop bench
        at ff_hot, seq_bench, seq_flow and the faults check
      - yes
-     - R1, R2, R4 to R7, R9 to R19, R21 to R24, R28, R30, R31, R33 to R35,
+     - R1, R2, R4 to R7, R9 to R19, R21 to R24, R28, R30, R31, R33 to R35, R37,
        F1, F2 (whole macro), F3 (corners), F4, F6, F7 (capture benches),
        F8 to F14
    * - signoff run of signoff/sample_array.toml: DRC, LVS, extraction and the
@@ -612,7 +618,7 @@ passed in ``make corners`` or ``make crossings``, which CI does not run.
    * - Findings
      - State
      - Remark
-   * - R1, R2, R4 to R15, R17 to R21
+   * - R1, R2, R4 to R15, R17 to R21, R37
      - closed
      - Covering runs as listed above.
    * - R3

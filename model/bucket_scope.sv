@@ -29,8 +29,10 @@ module bucket_scope (
     localparam real STEP_NS      = 0.001;
     localparam real SUPPLY_MIN_V = 1.62;
     localparam real SUPPLY_MAX_V = 1.98;
+    // Every hold instant scales with IBIAS, and the parameter files hold the
+    // instants of 10 uA, so IBIAS must lie within 2 % of it (strobe_bias bench).
     localparam real IBIAS_A      = 10e-6;
-    localparam real IBIAS_SPREAD = 0.2;
+    localparam real IBIAS_SPREAD = 0.02;
 
     // -------------------------------------------------------------------------
     // Sequencer

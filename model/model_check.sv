@@ -72,14 +72,14 @@ module model_check;
 
     shape_t shape        [0:CAPTURES-1] = '{RAMP_R1, STEP_R1, RAMP_R2, RAMP_R1, RAMP_R1, RAMP_R1};
     real    avdd_v       [0:CAPTURES-1] = '{1.8, 1.8, 1.8, 1.55, 1.8, 1.8};
-    real    ibias_a      [0:CAPTURES-1] = '{10e-6, 10e-6, 10e-6, 10e-6, 12.5e-6, 10e-6};
+    real    ibias_a      [0:CAPTURES-1] = '{10e-6, 10e-6, 10e-6, 10e-6, 10.25e-6, 9.85e-6};
 
     function automatic int range_of(input int capture);
         return shape[capture] == RAMP_R2 ? 2 : 1;
     endfunction
 
     function automatic logic operating(input int capture);
-        return avdd_v[capture] >= 1.62 && ibias_a[capture] <= 12e-6;
+        return avdd_v[capture] >= 1.62 && ibias_a[capture] >= 9.8e-6 && ibias_a[capture] <= 10.2e-6;
     endfunction
 
     function automatic real deviation(input shape_t form, input real u_ns);

@@ -231,8 +231,8 @@ def test_self_check_catches_bug(tmp_path, patch):
     assert "model_check failures = 0" not in output
 
 
-def test_four_bugs_are_planted():
-    assert len(list(CASES.glob("model_*.patch"))) == 4
+def test_five_bugs_are_planted():
+    assert len(list(CASES.glob("model_*.patch"))) == 5
 
 
 # -----------------------------------------------------------------------------
