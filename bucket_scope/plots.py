@@ -13,14 +13,15 @@ import matplotlib.pyplot as plt                                     # noqa: E402
 from bucket_scope import records as recs                            # noqa: E402
 from bucket_scope.reconstruction import RecordError, transfer       # noqa: E402
 
-SIZE_IN      = (6.0, 4.0)
-DPI          = 100
-FULL_SCALE_V = {1: 0.25, 2: 0.5}
-COLOURS      = {1: "tab:blue", 2: "tab:orange"}
-LOG_TICKS    = [1, 2, 5, 10, 20, 50, 100]
-CORNER_STYLE = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
-FILES        = {"samples": "capture_samples.png", "curves": "transfer_curves.png",
-                "mismatch": "mismatch_offsets.png"}
+SIZE_IN        = (6.0, 4.0)
+DPI            = 100
+FULL_SCALE_V   = {1: 0.25, 2: 0.5}
+COLOURS        = {1: "tab:blue", 2: "tab:orange"}
+LOG_TICKS      = [1, 2, 5, 10, 20, 50, 100]
+CORNER_STYLE   = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+FILES          = {"samples": "capture_samples.png", "curves": "transfer_curves.png",
+                  "mismatch": "mismatch_offsets.png"}
 
 plt.rcParams.update({"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7,
                      "lines.linewidth": 1.0, "lines.markersize": 3.5})
@@ -104,32 +105,40 @@ def plot_curves(records, path):
 def plot_mismatch(records, path):
     if not records.mismatch:
         raise RecordError("the mismatch record holds no sample")
-    count = len(records.mismatch)
+    grouped = recs.by_corner(records.mismatch)
     figure, (channels, samples) = plt.subplots(1, 2, figsize=SIZE_IN,
                                                gridspec_kw={"width_ratios": [3, 2]})
-    for item in records.mismatch:
-        offsets = select(records.mismatch_channels, sample=item["sample"])
-        channels.plot([offset["channel"] for offset in offsets],
-                      [offset["offset_mv"] for offset in offsets], "o", mfc="none",
-                      color="tab:blue", alpha=0.6)
+    for corner, items in grouped.items():
+        colour = CORNER_COLOURS.get(corner, "tab:gray")
+        for n, item in enumerate(items):
+            offsets = select(records.mismatch_channels, corner=corner, sample=item["sample"])
+            if len(offsets) != 16:
+                raise RecordError(f"{corner} sample {item['sample']}: {len(offsets)} channel "
+                                  "offsets, not 16")
+            channels.plot([offset["channel"] for offset in offsets],
+                          [offset["offset_mv"] for offset in offsets], "o", mfc="none",
+                          color=colour, alpha=0.6, label=corner if n == 0 else None)
+        numbers = [item["sample"] for item in items]
+        samples.semilogy(numbers, [item["offset_before_cds_mv"] for item in items], "s",
+                         color=colour, mfc="none")
+        samples.semilogy(numbers, [item["offset_after_cds_mv"] for item in items], "o",
+                         color=colour)
     channels.axhline(0, color="black", linewidth=0.5)
     channels.set_xlabel("channel")
     channels.set_ylabel("offset after CDS from the array mean (mV)")
     channels.set_xticks(range(0, 16, 3))
     channels.grid(alpha=0.3)
+    channels.legend(loc="lower center", ncol=len(grouped))
 
-    numbers = [item["sample"] for item in records.mismatch]
-    samples.semilogy(numbers, [item["offset_before_cds_mv"] for item in records.mismatch],
-                     "s", color="tab:red", label="worst before CDS")
-    samples.semilogy(numbers, [item["offset_after_cds_mv"] for item in records.mismatch],
-                     "o", color="tab:blue", label="worst after CDS")
     samples.set_yticks(LOG_TICKS, [f"{tick:g}" for tick in LOG_TICKS])
     samples.set_yticks([], minor=True)
     samples.set_xlabel("sample")
-    samples.set_ylabel("worst channel offset (mV)")
+    samples.set_ylabel("worst offset before (squares) and after CDS (mV)")
     samples.grid(alpha=0.3, which="both")
-    samples.legend(loc="center right")
-    figure.suptitle(f"Channel offsets at the rail over {count} mismatch samples at tt, "
+    counts = {len(items) for items in grouped.values()}
+    each = f"{counts.pop()} mismatch samples at each of" if len(counts) == 1 else \
+        "mismatch samples at"
+    figure.suptitle(f"Channel offsets at the rail, {each} {recs.corner_list(list(grouped))},\n"
                     f"{records.run['drawn']}", fontsize=9)
     save(figure, path)
 

@@ -248,9 +248,9 @@ capture bench. The mismatch rows give the worst of the fixed-seed samples at
 each corner where they run. The status of each row is the verdict of the
 sign-off run's report.
 
-The capture error rows of both ranges, the gain spread, the strobe window and
-its rows at the IBIAS bounds, the OTA phase margin and the model agreement run
-at tt, ss_cold and ff_hot. The
+The capture error rows of both ranges, the offset after CDS, the gain spread,
+the strobe window and its rows at the IBIAS bounds, the OTA phase margin and
+the model agreement run at tt, ss_cold and ff_hot. The
 specification names fewer corners for the rows of the following table, which
 run at those corners only.
 
@@ -264,9 +264,9 @@ run at those corners only.
    * - capture at typical, range 1
      - tt
      - The whole macro captures and reads out the ring at the typical corner.
-   * - offset after CDS, and its stretch row
+   * - offset after CDS (stretch)
      - tt
-     - The specification gives the mismatch offset at the typical corner.
+     - A stretch goal, which gates nothing, printed at the typical corner.
    * - average supply current
      - tt
      - The specification gives the supply current at the typical corner.
@@ -308,19 +308,21 @@ following figure, one panel per corner (capture and capture_r2 benches).
 ------------
 
 The mismatch bench runs a quiet and a stepped capture of the whole macro in
-each fixed-seed sample at tt. The offsets are each channel's distance from the
-array mean, referred to the rail, before and after CDS. The following table
-gives every sample of the sign-off run.
+each fixed-seed sample, 8 samples at each of tt, ss_cold and ff_hot in the
+sign-off run. The offsets are each channel's distance from the array mean,
+referred to the rail, before and after CDS. The following table gives every
+sample of the sign-off run with its corner.
 
 .. include:: records/mismatch.rst
 
-The statistics of the sign-off run and of the longer run that ``make mc``
-records are given in the following table. Both come from the same bench.
+The statistics of the sign-off run at each corner and of the longer run that
+``make mc`` records at tt are given in the following table. Both come from the
+same bench.
 
 .. include:: records/statistics.rst
 
 The per-channel offsets after CDS and each sample's worst offsets are plotted
-in the following figure (mismatch bench, sign-off run).
+in the following figure, coloured by corner (mismatch bench, sign-off run).
 
 .. figure:: mismatch_offsets.png
    :width: 600
@@ -563,6 +565,8 @@ sign-off configuration. The open items are the following.
   against 0.2 % in the design review. The leading dummy is not built.
 - VREF moves by 62 to 86 mV over cycles 0 to 3 and recovers before the first
   re-sample. The local sink mirror on its own leg is not built.
+- The OTA and the CDS stage are not drawn, so the limits locked for the drawn
+  readout have no configuration yet. The OTA row holds their schematics.
 - The stretch row for the offset after CDS is missed. It gates nothing. With
   the delay line extracted, channels 0 and 15 sit 2.25 and 1.65 mV below the
   array mean on average over the 64 samples of ``make mc`` at tt (extracted

@@ -550,6 +550,13 @@ recorded after the next whole sign-off run.
        and 5 % off moves the ring by over 10 mV.
      - Model and datasheet narrowed to 10 uA ±2 %.
      - strobe_bias rows.
+   * - R38
+     - minor
+     - The datasheet said that the specification gives the offset after CDS
+       at tt, and the mismatch records named no corner.
+     - The offset row runs at every corner, and every mismatch record names
+       its corner.
+     - offset_after_cds; record tests.
 
 7. Runs that cover the findings
 ===============================
@@ -572,7 +579,7 @@ following table.
        strobe_bias and ota benches at tt, ss_cold and ff_hot, mismatch bench, droop bench
        at ff_hot, seq_bench, seq_flow and the faults check
      - yes
-     - R1, R2, R4 to R7, R9 to R19, R21 to R24, R28, R30, R31, R33 to R35, R37,
+     - R1, R2, R4 to R7, R9 to R19, R21 to R24, R28, R30, R31, R33 to R35, R37, R38,
        F1, F2 (whole macro), F3 (corners), F4, F6, F7 (capture benches),
        F8 to F14
    * - signoff run of signoff/sample_array.toml: DRC, LVS, extraction and the
@@ -618,7 +625,7 @@ passed in ``make corners`` or ``make crossings``, which CI does not run.
    * - Findings
      - State
      - Remark
-   * - R1, R2, R4 to R15, R17 to R21, R37
+   * - R1, R2, R4 to R15, R17 to R21, R37, R38
      - closed
      - Covering runs as listed above.
    * - R3

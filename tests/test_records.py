@@ -2,6 +2,7 @@
 # test_records.py  Run records, their tables and the kT/C record
 # =============================================================================
 
+import dataclasses
 import json
 import shutil
 from pathlib import Path
@@ -15,6 +16,7 @@ CASES = Path(__file__).parent / "cases"
 ROOT  = Path(__file__).parent.parent
 RUN   = CASES / "records_run"
 MC    = CASES / "mismatch_mc_record.md"
+ORDER = {"tt": 0, "ss_cold": 1, "ff_hot": 2}
 
 
 @pytest.fixture(scope="module")
@@ -142,11 +144,30 @@ def test_curve(run_records):
 
 def test_mismatch(run_records):
     assert [item["sample"] for item in run_records.mismatch] == [1, 2, 10]
+    assert {item["corner"] for item in run_records.mismatch} == {"tt"}
     first = run_records.mismatch[0]
     assert (first["offset_before_cds_mv"], first["offset_after_cds_mv"],
             first["gain_spread_pct"]) == (41.3601, 2.8218, 1.41761)
-    offset = one(run_records.mismatch_channels, sample=1, channel=15)
+    offset = one(run_records.mismatch_channels, corner="tt", sample=1, channel=15)
     assert (offset["offset_mv"], offset["gain"]) == (-2.8218, 0.908005)
+
+
+def test_mismatch_samples_keep_their_corners(run_copy):
+    mismatch = run_copy / "spec" / "mismatch"
+    (mismatch / "tt_sample_2").rename(mismatch / "ff_hot_sample_2")
+    (mismatch / "tt_sample_10").rename(mismatch / "ss_cold_sample_1")
+    records = recs.read_run(run_copy, ROOT, MC)
+    assert [(item["corner"], item["sample"]) for item in records.mismatch] == [
+        ("tt", 1), ("ss_cold", 1), ("ff_hot", 2)]
+    assert one(records.mismatch, corner="ss_cold")["offset_after_cds_mv"] == 3.62453
+    assert len([item for item in records.mismatch_channels if item["corner"] == "ff_hot"]) == 16
+
+
+def test_mismatch_sample_at_an_unknown_corner_fails(run_copy):
+    mismatch = run_copy / "spec" / "mismatch"
+    (mismatch / "tt_sample_2").rename(mismatch / "nokit_sample_2")
+    with pytest.raises(RecordError, match="nokit is not a corner"):
+        recs.read_run(run_copy, ROOT, MC)
 
 
 def test_droop_and_open_items(run_records):
@@ -177,17 +198,18 @@ def test_written_records_read_back(run_records, tmp_path):
 
 def test_longer_mismatch_record(run_records):
     assert [item["sample"] for item in run_records.mismatch_mc] == [1, 2, 10]
-    assert run_records.mismatch_mc[2] == {"sample": 10, "offset_before_cds_mv": 37.7424,
+    assert run_records.mismatch_mc[2] == {"corner": "tt", "sample": 10,
+                                          "offset_before_cds_mv": 37.7424,
                                           "offset_after_cds_mv": 2.39139,
                                           "gain_spread_pct": 1.3679}
 
 
 def test_mismatch_statistics(run_records):
     text = recs.rst_mismatch_statistics(run_records)
-    assert "Mismatch statistics at tt" in text
+    assert "Mismatch statistics, fixed seeds" in text and " at tt" not in text
     lines = [line.strip("* -").strip() for line in text.splitlines()]
     start = [n for n, line in enumerate(lines) if line == "gain spread (%)"][1]
-    assert lines[start:start + 7] == ["gain spread (%)", "make mc", "3", "1.37", "1.57",
+    assert lines[start:start + 8] == ["gain spread (%)", "make mc", "tt", "3", "1.37", "1.57",
                                       "1.93", "1 over 1.5"]
 
 
@@ -201,7 +223,23 @@ def test_garbled_mismatch_record(tmp_path, old, new, message):
     path = tmp_path / "mismatch.md"
     path.write_text(MC.read_text().replace(old, new))
     with pytest.raises(RecordError, match=message):
-        recs.read_mismatch_record(path)
+        recs.read_mismatch_record(path, ORDER)
+
+
+def test_mismatch_record_at_an_unknown_corner(tmp_path):
+    path = tmp_path / "mismatch.md"
+    path.write_text(MC.read_text().replace("tt_sample_10", "nokit_sample_10"))
+    with pytest.raises(RecordError, match="not a corner"):
+        recs.read_mismatch_record(path, ORDER)
+
+
+def test_mismatch_record_sorted_by_corner_then_sample(tmp_path):
+    path = tmp_path / "mismatch.md"
+    path.write_text(MC.read_text().replace("tt_sample_1 ", "ff_hot_sample_1 ")
+                    .replace("tt_sample_10", "ss_cold_sample_10"))
+    items = recs.read_mismatch_record(path, ORDER)
+    assert [(item["corner"], item["sample"]) for item in items] == [
+        ("tt", 2), ("ss_cold", 10), ("ff_hot", 1)]
 
 
 def test_mismatch_record_names_its_drawn_blocks(run_records, tmp_path):
@@ -236,7 +274,7 @@ def test_empty_mismatch_record(tmp_path):
     path = tmp_path / "mismatch.md"
     path.write_text("# Mismatch over 0 samples\n")
     with pytest.raises(RecordError, match="no sample lines"):
-        recs.read_mismatch_record(path)
+        recs.read_mismatch_record(path, ORDER)
 
 
 # -----------------------------------------------------------------------------
@@ -410,6 +448,70 @@ def test_readme_table_lines(run_records):
     assert "| strobe window | 6.4 to 9.6 ns | 7.36 | 9.17 | 6.68 | strobe | extracted array | met |" \
         in lines
     assert lines[-1].startswith("| peak supply current, range 1 (reported) | | 9.76 mA |")
+
+
+def spread_at(*figures):
+    """gain_spread figures at (where, value) pairs, in the order given."""
+    return [{"row": "gain_spread", "where": where, "value": value, "unit": "%",
+             "netlist": "schematic", "source": recs.ARRAY} for where, value in figures]
+
+
+SPREADS = [("tt sample 1", 0.5), ("tt sample 2", 0.3), ("ff_hot sample 1", 0.9),
+           ("ff_hot sample 2", 0.2)]
+
+
+@pytest.mark.parametrize("order", [SPREADS, SPREADS[::-1]], ids=["tt first", "ff_hot first"])
+def test_readme_samples_at_each_corner(run_records, order):
+    others = [figure for figure in run_records.figures if figure["row"] != "gain_spread"]
+    records = dataclasses.replace(run_records, figures=others + spread_at(*order))
+    line = next(line for line in recs.readme_table(records).splitlines()
+                if line.startswith("| gain spread |"))
+    assert line.startswith("| gain spread | ≤ 1.5 % | 0.500 (0.300) |  | 0.900 (0.200) |")
+
+
+@pytest.mark.parametrize("order", [SPREADS, SPREADS[::-1]], ids=["tt first", "ff_hot first"])
+def test_spec_table_samples_at_each_corner(run_records, order):
+    others = [figure for figure in run_records.figures if figure["row"] != "gain_spread"]
+    records = dataclasses.replace(run_records, figures=others + spread_at(*order))
+    lines = [line.strip("* -").strip() for line in recs.rst_spec(records).splitlines()]
+    assert "tt sample 1, worst of 2" in lines and "ff_hot sample 1, worst of 2" in lines
+    assert lines.index("tt sample 1, worst of 2") < lines.index("ff_hot sample 1, worst of 2")
+    assert lines[lines.index("ff_hot sample 1, worst of 2") + 1] == "0.900 %"
+
+
+def test_samples_at_an_unknown_corner_fail(run_records):
+    others = [figure for figure in run_records.figures if figure["row"] != "gain_spread"]
+    records = dataclasses.replace(run_records,
+                                  figures=others + spread_at(("nokit sample 1", 0.5)))
+    with pytest.raises(RecordError, match="nokit"):
+        recs.readme_table(records)
+
+
+def test_mismatch_table_at_each_corner(run_records):
+    items = [{"corner": corner, "sample": sample, "offset_before_cds_mv": before,
+              "offset_after_cds_mv": after, "gain_spread_pct": 0.3}
+             for corner, sample, before, after in (("tt", 1, 40.0, 2.0), ("tt", 2, 60.0, 3.0),
+                                                   ("ff_hot", 1, 30.0, 4.5))]
+    records = dataclasses.replace(run_records, mismatch=items)
+    text = recs.rst_mismatch(records)
+    assert "fixed-seed samples at tt and ff_hot" in text
+    lines = [line.strip("* -").strip() for line in text.splitlines()]
+    at = lines.index("greatest of 2")
+    assert lines[at - 1:at + 4] == ["tt", "greatest of 2", "60.0", "3.00", "0.300"]
+    at = lines.index("mean of 1")
+    assert lines[at - 1:at + 3] == ["ff_hot", "mean of 1", "30.0", "4.50"]
+
+
+def test_statistics_count_limits_only_where_their_rows_run(run_records):
+    items = [{"corner": corner, "sample": 1, "offset_before_cds_mv": 40.0,
+              "offset_after_cds_mv": 3.0, "gain_spread_pct": 0.3} for corner in ("tt", "ff_hot")]
+    records = dataclasses.replace(run_records, mismatch=items)
+    lines = [line.strip("* -").strip() for line in
+             recs.rst_mismatch_statistics(records).splitlines()]
+    rows = [lines[n:n + 8] for n, line in enumerate(lines) if line == "offset after CDS (mV)"]
+    by_corner = {row[2]: row[7] for row in rows if row[1] == "sign-off run"}
+    # The fixture runs the offset rows at tt alone
+    assert by_corner == {"tt": "0 over 5, 1 over 2", "ff_hot": ""}
 
 
 def test_readme_rewrite_and_check(run_records, tmp_path):
