@@ -477,13 +477,10 @@ def read_capture(records, spec, order):
 def read_mismatch(records, spec, order):
     folder = spec / "mismatch"
     corner_folders(folder)
-    keys = {}
-    for path in folder.iterdir():
-        if path.is_dir():
-            corner, sample = sample_of(path.name, folder, order)
-            keys[path.name] = (order[corner], sample)
-    for name in sorted(keys, key=keys.get):
-        corner, sample = sample_of(name, folder, order)
+    samples = {path.name: sample_of(path.name, folder, order)
+               for path in folder.iterdir() if path.is_dir()}
+    for name in sorted(samples, key=lambda name: (order[samples[name][0]], samples[name][1])):
+        corner, sample = samples[name]
         path = folder / name / "command.log"
         log = read_log(path)
         figures = {}

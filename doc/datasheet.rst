@@ -203,8 +203,8 @@ three trailing dummies close on the trailing taps, so the last active cells do
 not close onto an empty bus. The window is the span of the 16 active hold
 edges, 8 ns ±20 % at every corner.
 
-Every interval is set by the starving current, so the hold instants scale
-with IBIAS, while reconstruction and the model take the instants of 10 µA. The
+Every interval is set by the starving current drawn from IBIAS, while
+reconstruction and the model take the hold instants of 10 µA. The
 strobe_bias bench runs the extracted delay line and array at 10 µA and at both
 ends of the ±2 % range of section 2. Its rows hold the window, and the range 1
 test ring at the shifted instants against the ring at those of 10 µA, to the
@@ -437,9 +437,9 @@ cubic F and, for each channel k, its opening and hold instants after FIRE, its
 tracking time constant, its gain and its quiet OUT. A capture on a range whose
 file was not given is reported as an error, and OUT then stays at AVSS.
 A capture whose supplies or IBIAS lie outside the ranges of section 2 is
-reported as a warning, and OUT stays at AVSS for that capture. The instants of
-the file are those of 10 µA, so the model holds no figure of a chip whose IBIAS
-is further off.
+reported as a warning, and OUT stays at AVSS for that capture. The IBIAS range
+is the one over which the instants of 10 µA keep the capture error within its
+limit (section 3.2).
 
 The model computes each channel as
 

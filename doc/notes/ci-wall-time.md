@@ -85,6 +85,12 @@ benches' quiet deck of the next section, run alone on the idle machine, took
 these runs than before them. When in between it slowed was not measured, so
 the 33 minutes are not put down to the tree.
 
+Commit 29a3a80 adds the strobe_bias bench, three 16 ns transients of the
+delay line and array at each corner (about 65 CPU-seconds a corner in
+`signoff sim`). A clean clone of it ran `.ci/run` alone on all 8 cores in
+27 minutes 21 seconds (1641 s), with exit status 0 and SIGNOFF PASS for all
+three configurations; the spec check of bucket_scope took 1543 s of it.
+
 ## Attempts at a cheaper whole-macro run
 
 Every attempt below changes one line of one deck: the quiet run of the
