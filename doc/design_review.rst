@@ -687,7 +687,9 @@ passed in ``make corners`` or ``make crossings``, which CI does not run.
        0da5e61 took 20 minutes 51 seconds on all 8 cores and, run alone,
        85 minutes 22 seconds pinned to 2 cores; commit 0e71732 took
        33 minutes 9 seconds on 8 cores while the machine ran a reference deck
-       about 40 % slower. The attempts at a cheaper
+       about 40 % slower. With the strobe_bias bench, commit 29a3a80 took
+       27 minutes 21 seconds on 8 cores and commit 13d47f5 88 minutes
+       24 seconds pinned to 2 cores. The attempts at a cheaper
        whole-macro run (tolerances, integration, step, clock source, bridge
        delays) and tracking run are recorded in the design note on CI wall
        time; each either moved the figures or saved too little, and none is

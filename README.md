@@ -251,8 +251,11 @@ changes only the pending list, took 33 minutes 9 seconds alone on all 8 cores
 (exit status 0, SIGNOFF PASS for all three) while the machine ran the same
 single deck about 40 % slower than before (design note on CI wall time).
 A clean clone of commit 29a3a80, which adds the strobe_bias bench, ran
-`.ci/run` alone on all 8 cores in 27 minutes 21 seconds, with exit status 0
-and SIGNOFF PASS for all three configurations.
+`.ci/run` alone on all 8 cores in 27 minutes 21 seconds, and a clean clone of
+commit 13d47f5, which changes only records, documents and the record code
+against it, ran alone pinned to cores 0 and 1 in 88 minutes 24 seconds, both
+with exit status 0 and SIGNOFF PASS for all three configurations. The 2-core
+run is over its 60-minute budget.
 The attempts at a cheaper whole-macro run (tolerances, a digital clock source,
 bridge delays, the tracking run's step), and why none is used, are in the same
 design note.

@@ -89,7 +89,11 @@ Commit 29a3a80 adds the strobe_bias bench, three 16 ns transients of the
 delay line and array at each corner (about 65 CPU-seconds a corner in
 `signoff sim`). A clean clone of it ran `.ci/run` alone on all 8 cores in
 27 minutes 21 seconds (1641 s), with exit status 0 and SIGNOFF PASS for all
-three configurations; the spec check of bucket_scope took 1543 s of it.
+three configurations; the spec check of bucket_scope took 1543 s of it. A
+clean clone of commit 13d47f5, which changes only records, documents and the
+record code against 29a3a80, then ran alone pinned to cores 0 and 1 in
+88 minutes 24 seconds (5304 s), the spec check of bucket_scope taking 5191 s,
+also with exit status 0 and SIGNOFF PASS for all three.
 
 ## Attempts at a cheaper whole-macro run
 
