@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt                                     # noqa: E402
 
 from bucket_scope import records as recs                            # noqa: E402
-from bucket_scope.reconstruction import RecordError, transfer       # noqa: E402
+from bucket_scope.reconstruction import CHANNELS, RecordError, transfer  # noqa: E402
 
 SIZE_IN        = (6.0, 4.0)
 DPI            = 100
@@ -112,9 +112,9 @@ def plot_mismatch(records, path):
         colour = CORNER_COLOURS.get(corner, "tab:gray")
         for n, item in enumerate(items):
             offsets = select(records.mismatch_channels, corner=corner, sample=item["sample"])
-            if len(offsets) != 16:
+            if len(offsets) != CHANNELS:
                 raise RecordError(f"{corner} sample {item['sample']}: {len(offsets)} channel "
-                                  "offsets, not 16")
+                                  f"offsets, not {CHANNELS}")
             channels.plot([offset["channel"] for offset in offsets],
                           [offset["offset_mv"] for offset in offsets], "o", mfc="none",
                           color=colour, alpha=0.6, label=corner if n == 0 else None)

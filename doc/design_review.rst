@@ -576,11 +576,11 @@ following table.
      - In CI
      - Findings
    * - signoff run of signoff/bucket_scope.toml: capture, capture_r2, strobe,
-       strobe_bias and ota benches at tt, ss_cold and ff_hot, mismatch bench, droop bench
-       at ff_hot, seq_bench, seq_flow and the faults check
+       strobe_bias and ota benches at tt, ss_cold and ff_hot, mismatch
+       bench, droop bench at ff_hot, seq_bench, seq_flow and the faults check
      - yes
-     - R1, R2, R4 to R7, R9 to R19, R21 to R24, R28, R30, R31, R33 to R35, R37, R38,
-       F1, F2 (whole macro), F3 (corners), F4, F6, F7 (capture benches),
+     - R1, R2, R4 to R7, R9 to R19, R21 to R24, R28, R30, R31, R33 to R35,
+       R37, R38, F1, F2 (whole macro), F3 (corners), F4, F6, F7 (capture benches),
        F8 to F14
    * - signoff run of signoff/sample_array.toml: DRC, LVS, extraction and the
        droop deck
